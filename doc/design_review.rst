@@ -1,0 +1,133 @@
+=========================
+virbiq design review log
+=========================
+
+1 Findings on the plan
+======================
+
+The plan was read against the specification before design work, working
+concrete cases through headroom, range, start-up, the logic's sequences and
+the CPU time of the longest run. The table below keeps each finding that
+could be shown, its severity, the fix, and the run or test that covers it.
+The covering runs are benches of the sign-off configuration
+``signoff/virbiq.toml``; a run marked "not built yet" does not exist in this
+revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Test mode at tt, code 12: R_T is in series with the 1 kOhm next-stage
+       input, so the pads read 3 kOhm x 8 uA, not 16 mV. Calibrating R_T with
+       pd high saw the bypass switch closed.
+     - serious
+     - The bypass follows the level-shifted test_en. The tester (and the
+       testmode bench) forces 10 uA with pd and test_en high, reads
+       R_path = R_T + R_in, and divides the step by it.
+     - Bench testmode, rows step_gain and step_f0, every corner. Bench
+       calwrong, row cal_bypass_closed: the same calibration with test_en
+       low reads about 0.53 of R_path.
+   * - 2
+     - fast_hot, code 0: the cascodes of the tuning branches carry only
+       leakage and VCE of the HBT below reaches about 1.63 V.
+     - serious
+     - Tuning cascodes take their gate from a replica leg fed by a copy of
+       I, pulled to vss in hold (pd or code 0). The sink-loop follower of
+       INT1 and the I_LQ branch of QFB take the same gate, and the output
+       cascode gate is pulled to vss in hold.
+     - Bench vce, row vce_max: worst VCE of every cascoded HBT through a
+       supply ramp at code 0, a step to codes 0, 1, 4 and 31 and a pd pulse,
+       every corner.
+   * - 3
+     - tt, 30 samples: the level shifts that carry the copies of I into
+       INT1 are in the DC loop, so N = 12 junctions, not 8.
+     - serious
+     - N = 12 with n = 256 written-out instances on each loop junction.
+     - Bench offset, row offset. The first cut has n = 1 and the row is
+       pending.
+   * - 4
+     - testmode with 3,100 HBT instances and kit-cell logic risked CI time.
+     - serious
+     - clk_test is static in every bench but testmode; the divider is 64 at
+       2 MHz; faults aim at short benches.
+     - Run times in the sign-off logs.
+   * - 5
+     - f0 not centred: nF = 1.018 and about 1 pF of array and wiring
+       capacitance per node.
+     - serious
+     - f0 = I/(2 pi nF VT C) with 32 pF per node, 31 pF of MIM.
+     - Bench ac, row f3db_c12, every corner.
+   * - 6
+     - fast_hot, code 12: reading .noise across the 1 kOhm loads adds their
+       noise; the band widens with bcs capacitors; QFB under X added noise.
+     - serious
+     - The noise bench senses the output currents through zero-volt sources
+       and a controlled source; I_EQ, I_LQ = 9, 6.3 uA.
+     - Bench noise, rows noise and sense_noise.
+   * - 7
+     - The pad pole was quoted at 32 MHz; it is 10.6 MHz and delays the step
+       by about 15 ns.
+     - minor
+     - Figure corrected and carried in the step_f0 budget.
+     - Row step_f0.
+   * - 8
+     - slow_cold, code 4: start-up slewed 35 pF by 1.15 V at 0.49 uA.
+     - minor
+     - State nodes precharged to a replica level in hold.
+     - Bench startup, row startup, every corner.
+   * - 9
+     - Code 0 does not hold the output.
+     - minor
+     - Code 0 is no filter setting. Hold (pd or code 0) now also precharges
+       the state nodes, so the output stays defined.
+     - Bench vce steps from code 0 to codes 1, 4 and 31 and prints VCE; a
+       recovery figure is not printed yet.
+
+2 Cases of the second reading
+=============================
+
+The second reading of the plan raised two cases, each entered here with
+what this revision does about it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 30 30
+
+   * - No.
+     - Case
+     - Fix
+     - Covered by
+   * - 10
+     - Leaving code 0, or a supply ramp with pd low, can start the state
+       nodes low while the cascode gates come up, so VCE approaches 2 V.
+     - Hold is pd or code 0, and it precharges the state nodes and pulls the
+       output cascode gate low. The INT1 follower and QFB cascodes share the
+       tuning gate, which wakes with the DAC. A supply ramp with a valid code
+       and pd low is not yet run.
+     - Bench vce, row vce_max.
+   * - 11
+     - The offset row names no code; at code 1 the MOS copies of I carry
+       1/31 of their code 31 current and match worse.
+     - The offset is also judged at code 1 against the same limit.
+     - Row offset_code1, 30 samples, pending.
+
+3 Changes to the plan's circuit
+===============================
+
+Two blocks differ from the plan's description, and are recorded here so that
+they get the same reading.
+
+* The INT1 sink is a collector at the x node whose base sits at
+  V(y) + VBE(I) - VBE(x). A follower carrying a copy of x, made by a readout
+  transistor whose base is the x node, takes off VBE(x). The plan's
+  exponential sink cannot discharge the node from its own emitter.
+* Each level shift that lifts a state by VBE(I) injects I into the node below
+  it, so the DAC sinks a copy of I at the input, x and y nodes.
+* QFB is a four-junction loop VBE(I_EQ) + VBE(I) = VBE(I_LQ) + VBE(k I) whose
+  output transistors sink k I from each y node.

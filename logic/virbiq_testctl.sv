@@ -1,0 +1,38 @@
+// ============================================================================
+// virbiq_testctl.sv  test-mode square wave and current enable
+// ============================================================================
+
+module virbiq_testctl (
+    input  logic clk_test,
+    input  logic test_en,
+    input  logic pd,
+    output logic sq,
+    output logic test_on
+);
+
+    logic       reset_n_pin;
+    logic [1:0] sync;
+    logic [5:0] count;
+
+    assign reset_n_pin = test_en & ~pd;
+
+    // Reset synchroniser
+    // The data inputs take live nets rather than constants, so that no tie
+    // cell is synthesised. Its floating inner node stalls ngspice.
+    always_ff @(posedge clk_test or negedge reset_n_pin)
+        if (!reset_n_pin) sync <= 2'b00;
+        else              sync <= {sync[0], reset_n_pin};
+
+    // Divide by 64
+    always_ff @(posedge clk_test or negedge sync[1])
+        if (!sync[1]) begin
+            count   <= '0;
+            test_on <= 1'b0;
+        end else begin
+            count   <= count + 6'd1;
+            test_on <= sync[1];
+        end
+
+    assign sq = count[5];
+
+endmodule

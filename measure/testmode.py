@@ -1,0 +1,34 @@
+# =============================================================================
+# testmode.py  test-mode step reading against the AC response
+# =============================================================================
+
+import sys
+
+from measure import Parser, acfit, positive, run, step
+
+
+def compute(args):
+    ac = acfit.measure(*acfit.load(args.ac, args.vector))
+    tran = step.measure(*step.load(args.tran, args.response, args.square),
+                        args.istep, args.rpath)
+    return {
+        "step_gain_err_db": tran["step_gain_db"] - ac["gain_dc_db"],
+        "f0_err_pct":       100 * (tran["f0_step_khz"] - ac["f0_fit_khz"]) / ac["f0_fit_khz"],
+        "step_gain_db":     tran["step_gain_db"],
+        "gain_dc_db":       ac["gain_dc_db"],
+        "f0_step_khz":      tran["f0_step_khz"],
+        "f0_fit_khz":       ac["f0_fit_khz"],
+    }
+
+
+def main(argv=None):
+    parser = Parser(prog="measure.testmode", description="test-mode step against AC figures")
+    parser.add_argument("--ac", required=True, help="wrdata file of the AC sweep")
+    parser.add_argument("--tran", required=True, help="wrdata file of the step transient")
+    parser.add_argument("--vector", default="h", help="complex transfer vector")
+    step.add_options(parser)
+    return run(parser, compute, argv)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,130 @@
+*==============================================================================
+* virbiq_bias.spice  reference mirrors, cascode and precharge bias
+*==============================================================================
+
+.subckt virbiq_bias vdd vss iref pdh pdhb holdh holdhb tonh tonhb sqh sqhb
++ inp inn ieq ilq idref irep vco vct xp xn yp yn
+
+* ----------------------------------------------------------------------------
+* Reference
+* ----------------------------------------------------------------------------
+
+* The pass switch lets the iref current leave for the precharge diode in
+* power-down without the mirrors seeing it.
+XPASS iref pdhb gn  vss sg13_hv_nmos w=4u     l=0.5u ng=1  as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u   ; few mV drop at 12 uA
+XNREF gn   gn   vss vss sg13_hv_nmos w=24u    l=10u  ng=12 as=5.16p  ad=4.56p  ps=33.16u pd=28.56u  ; W/L 2.4, about 0.9 V at 10 uA
+XNLQ  ilq  gn   vss vss sg13_hv_nmos w=15.12u l=10u  ng=8  as=3.44p  ad=2.873p ps=22.54u pd=18.16u  ; 0.63 of the diode width
+XNM   vcp  gn   vss vss sg13_hv_nmos w=6u     l=10u  ng=3  as=1.44p  ad=1.44p  ps=9.44u  pd=9.44u   ; 0.25 of the diode width
+XNA   pa   gn   vss vss sg13_hv_nmos w=2.4u   l=10u  ng=1  as=0.816p ad=0.816p ps=5.48u  pd=5.48u   ; 0.1 of the diode width
+
+
+* ----------------------------------------------------------------------------
+* Source mirror
+* ----------------------------------------------------------------------------
+
+* The master leg is a stacked diode, so vcp biases every cascode and each
+* source sees the same drain voltage as the master.
+XPMA xpm_m pg  vdd   vdd sg13_hv_pmos w=10u l=10u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u  ; 4 um per uA, Vov near 0.6 V
+XPMB pg    pg  xpm_m vdd sg13_hv_pmos w=10u l=10u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u
+XPMC vcp   vcp pg    vdd sg13_hv_pmos w=10u l=1u  ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u  ; cascode density
+
+* X sources
+XPXPA xpxp_m pg  vdd    vdd sg13_hv_pmos w=24u l=10u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u  ; 480 um2 per half for matching
+XPXPB xp_c   pg  xpxp_m vdd sg13_hv_pmos w=24u l=10u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
+XCXP  inp    vcp xp_c   vdd sg13_hv_pmos w=24u l=1u  ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u  ; W/L 24 per 6 uA, low Vdsat
+XPXNA xpxn_m pg  vdd    vdd sg13_hv_pmos w=24u l=10u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
+XPXNB xn_c   pg  xpxn_m vdd sg13_hv_pmos w=24u l=10u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
+XCXN  inn    vcp xn_c   vdd sg13_hv_pmos w=24u l=1u  ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
+
+* I_EQ source
+XPEQA xpeq_m pg  vdd    vdd sg13_hv_pmos w=36u l=10u ng=18 as=7.44p ad=6.84p ps=47.44u pd=42.84u  ; 36 um for 9 uA
+XPEQB eq_c   pg  xpeq_m vdd sg13_hv_pmos w=36u l=10u ng=18 as=7.44p ad=6.84p ps=47.44u pd=42.84u
+XCEQ  ieq    vcp eq_c   vdd sg13_hv_pmos w=36u l=1u  ng=18 as=7.44p ad=6.84p ps=47.44u pd=42.84u
+
+* DAC reference
+XPDRA xpdr_m pg    vdd    vdd sg13_hv_pmos w=10u l=10u  ng=5 as=2.2p  ad=2.2p  ps=14.2u pd=14.2u  ; 10 um for 2.5 uA
+XPDRB dr_c   pg    xpdr_m vdd sg13_hv_pmos w=10u l=10u  ng=5 as=2.2p  ad=2.2p  ps=14.2u pd=14.2u
+XSDR  idref  holdh dr_c   vdd sg13_hv_pmos w=2u  l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; off in hold
+
+
+* ----------------------------------------------------------------------------
+* Test current
+* ----------------------------------------------------------------------------
+
+* tonh selects the pair, sqh the side. The pair keeps the source running
+* across every sqh edge.
+XPTA xpt_m pg    vdd   vdd sg13_hv_pmos w=16u l=10u  ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u  ; 16 um for 4 uA
+XPTB t_c   pg    xpt_m vdd sg13_hv_pmos w=16u l=10u  ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+XTD  vss   tonh  t_c   vdd sg13_hv_pmos w=1u  l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u   ; minimum, little charge
+XTS  t_s   tonhb t_c   vdd sg13_hv_pmos w=1u  l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+XTP  inp   sqhb  t_s   vdd sg13_hv_pmos w=1u  l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+XTN  inn   sqh   t_s   vdd sg13_hv_pmos w=1u  l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+
+
+* ----------------------------------------------------------------------------
+* Replica feeds
+* ----------------------------------------------------------------------------
+
+* Low Vov leaves headroom for the replica stacks at slow_cold.
+XPA  pa    pa     vdd   vdd sg13_hv_pmos w=6u  l=5u   ng=3  as=1.44p ad=1.44p ps=9.44u  pd=9.44u   ; 1 uA, Vov near 0.25 V
+XPFO vco   pa     vdd   vdd sg13_hv_pmos w=30u l=5u   ng=15 as=6p    ad=6p    ps=38u    pd=38u     ; 5 uA
+XPFP pre_c pa     vdd   vdd sg13_hv_pmos w=36u l=5u   ng=18 as=7.44p ad=6.84p ps=47.44u pd=42.84u  ; 6 uA
+XSFP vpre  holdhb pre_c vdd sg13_hv_pmos w=2u  l=0.5u ng=1  as=0.68p ad=0.68p ps=4.68u  pd=4.68u   ; on in hold only
+
+
+* ----------------------------------------------------------------------------
+* Cascode gates
+* ----------------------------------------------------------------------------
+
+
+* vco
+XNCO vco vco co2 vss sg13_hv_nmos w=2u   l=1u    ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; same as core cascode
+XRCO co2 co1 vss     rppd         w=0.5u l=25.5u b=4                                       ; 67 kOhm, 0.33 V at 5 uA
+XQCO co1 co1 vss vss npn13G2      Nx=1   selft=0
+
+* vct
+XNCT irep irep  ct2 vss sg13_hv_nmos w=2u   l=1u    ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; same as core cascode
+XRCT irep vct   vss     rppd         w=0.5u l=10u   b=0                                       ; link, carries no current
+XQT2 ct2  ct2   ct1 vss npn13G2      Nx=1   selft=0
+XQT1 ct1  ct1   vss vss npn13G2      Nx=1   selft=0
+XHCT vct  holdh vss vss sg13_hv_nmos w=1u   l=0.5u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XHIR irep holdh vss vss sg13_hv_nmos w=1u   l=0.5u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+
+* ----------------------------------------------------------------------------
+* Precharge
+* ----------------------------------------------------------------------------
+
+* In power-down the iref current itself holds vpre, since no current
+* may come from vdd.
+XQPRE vpre vpre  vss  vss npn13G2      Nx=1 selft=0
+XSIR  vpre pdh   iref vss sg13_hv_nmos w=2u l=0.5u  ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; few mV at 12 uA
+XSXP  xp   holdh vpre vss sg13_hv_nmos w=1u l=1u    ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; L 1 um keeps leakage in fA
+XSXN  xn   holdh vpre vss sg13_hv_nmos w=1u l=1u    ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSYP  yp   holdh vpre vss sg13_hv_nmos w=1u l=1u    ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSYN  yn   holdh vpre vss sg13_hv_nmos w=1u l=1u    ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+
+* ----------------------------------------------------------------------------
+* Power-down
+* ----------------------------------------------------------------------------
+
+XDPG pg  pdhb vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; minimum, no current
+XDCP vcp pdhb vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XDPA pa  pdhb vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XDGN gn  pdh  vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XDCO vco holdh vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+
+* ----------------------------------------------------------------------------
+* Wire loads
+* ----------------------------------------------------------------------------
+
+XWPG  pg   vdd cparasitic c=30f  ; spans every source
+XWCP  vcp  vss cparasitic c=20f
+XWGN  gn   vss cparasitic c=10f
+XWPRE vpre vss cparasitic c=15f  ; to four switches
+XWCO  vco  vss cparasitic c=10f
+XWCT  vct  vss cparasitic c=10f
+
+.ends virbiq_bias

@@ -1,0 +1,334 @@
+# =============================================================================
+# test_measure.py  known-answer and failure tests of the measurements
+# =============================================================================
+
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT))
+
+from measure import MeasureError, acfit, step, testmode, thd, wrdata  # noqa: E402
+
+F0     = 480e3
+Q_BW   = 1 / np.sqrt(2)
+GAIN   = 0.95
+RPATH  = 50e3
+ISTEP  = 8e-6
+
+
+# -----------------------------------------------------------------------------
+# Signal builders
+# -----------------------------------------------------------------------------
+
+def write(path, names, columns):
+    lines = [" " + "".join(name.ljust(16) for name in names)]
+    for row in np.column_stack(columns):
+        lines.append(" " + "".join(f"{value: .8e} " for value in row))
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def write_ac(path, freq, h):
+    return write(path, ["frequency", "h", "h"], [freq, h.real, h.imag])
+
+
+def lowpass_ac(f0=F0, q=Q_BW, gain=GAIN, points=20):
+    freq = 10 ** np.arange(3, 7 + 1e-9, 1 / points)
+    return freq, acfit.lowpass(freq, gain, f0, q)
+
+
+def unit_step(t, f0, q):
+    # complex root so that the same form covers an overdamped filter
+    zeta = 1 / (2 * q)
+    omega = 2 * np.pi * f0
+    root = np.sqrt(1 - zeta**2 + 0j)
+    ring = (np.cos(omega * root * t) + zeta / root * np.sin(omega * root * t)).real
+    return np.where(t > 0, 1 - np.exp(-zeta * omega * np.maximum(t, 0)) * ring, 0.0)
+
+
+def step_run(edges, f0s, stop, q=Q_BW, gain=GAIN, first=1, seed=1):
+    # coarse, uneven steps with every ramp sampled at its ends
+    rng = np.random.default_rng(seed)
+    time = np.cumsum(np.r_[0, 40e-9 * (0.5 + rng.random(int(stop / 20e-9)))])
+    ramps = np.concatenate([[edge - 5e-9, edge + 5e-9] for edge in edges])
+    time = np.unique(np.r_[time[time < stop], ramps, stop])
+
+    square = np.zeros_like(time)
+    response = np.full_like(time, 0.3)
+    direction = first
+    for edge, f0 in zip(edges, f0s):
+        square += direction * np.clip((time - edge) / 10e-9 + 0.5, 0, 1)
+        response += -RPATH * ISTEP * direction * gain * unit_step(time - edge, f0, q)
+        direction = -direction
+    return time, response, square
+
+
+def sine_run(harmonics, start, periods, freq=20e3, points=300, seed=2):
+    period = 1 / freq
+    rng = np.random.default_rng(seed)
+    stop = start + periods * period
+    steps = period / points * (0.5 + rng.random(int(stop * freq * points)))
+    time = np.unique(np.r_[np.cumsum(steps), stop])
+    time = time[time <= stop]
+    phase = 2 * np.pi * freq * time
+    source = 8e-6 * np.sin(phase)
+    output = 1e-6 + sum(amplitude * np.sin(order * phase + 0.4 * order)
+                        for order, amplitude in harmonics.items())
+
+    # junk before the start and after the last whole period
+    junk = (time < start - period / 50) | (time > start + np.floor(periods) * period + period / 50)
+    output = output + np.where(junk, 3e-6 * np.sin(5 * phase), 0)
+    return time, output, source
+
+
+def command(module, *args):
+    return subprocess.run([sys.executable, "-m", f"measure.{module}", *map(str, args)],
+                          cwd=ROOT, capture_output=True, text=True, timeout=30)
+
+
+def figures(stdout):
+    pairs = (line.split(" = ") for line in stdout.splitlines())
+    return {name: float(value) for name, value in pairs}
+
+
+# -----------------------------------------------------------------------------
+# wrdata reader
+# -----------------------------------------------------------------------------
+
+def test_read_ac_pairs_complex_columns(tmp_path):
+    path = write(tmp_path / "ac.dat", ["frequency", "h", "h", "mag"],
+                 [[1e3, 2e3], [0.5, 0.25], [-0.1, 0.2], [1.0, 2.0]])
+    data = wrdata.read(path)
+    assert list(data) == ["frequency", "h", "mag"]
+    assert np.allclose(data["h"], [0.5 - 0.1j, 0.25 + 0.2j])
+    assert not np.iscomplexobj(data["mag"])
+
+
+def test_read_tran_real_columns(tmp_path):
+    path = write(tmp_path / "tran.dat", ["time", "vd", "sq"], [[0, 1e-9], [1, 2], [3, 4]])
+    data = wrdata.read(path)
+    assert np.array_equal(data["time"], [0, 1e-9]) and np.array_equal(data["sq"], [3, 4])
+
+
+def test_read_real_ngspice_file():
+    data = wrdata.read(CASES / "rlc_ac.dat", require=["h"])
+    assert data["frequency"].size == 41
+    assert np.iscomplexobj(data["h"]) and np.iscomplexobj(data["v(in)"])
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "empty"),
+    ("\n\n", "empty"),
+    (" time  vd\n", "without data"),
+    (" time  vd\n 0 1\n 1 2 3\n", "fields"),
+    (" time  vd\n 0 1\n 1 x2\n", "not a number"),
+    (" time  vd\n 0 1\n 1 1_0\n", "not a number"),
+    (" time  vd\n 0 nan\n", "not finite"),
+    (" time  vd\n 0 -inf\n", "not finite"),
+    (" time  vd\n 0 1\n 2 1\n 1 1\n", "does not increase"),
+    (" time  vd\n 0 1\n 0 1\n", "does not increase"),
+    (" 0 1\n 1 2\n", "wr_vecnames"),
+    (" time  vd  vd\n 0 1 2\n", "twice"),
+])
+def test_read_rejects(tmp_path, text, message):
+    path = tmp_path / "bad.dat"
+    path.write_text(text)
+    with pytest.raises(wrdata.WrdataError, match=message):
+        wrdata.read(path)
+
+
+def test_read_rejects_missing_file_and_vector(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        wrdata.read(tmp_path / "absent.dat")
+    with pytest.raises(MeasureError, match="no vector 'vout'"):
+        wrdata.read(CASES / "rlc_ac.dat", require=["vout"])
+
+
+def test_read_rejects_garbled_file():
+    with pytest.raises(MeasureError, match=r"garbled.dat:6: 2 fields"):
+        wrdata.read(CASES / "garbled.dat")
+
+
+# -----------------------------------------------------------------------------
+# AC fit
+# -----------------------------------------------------------------------------
+
+def test_acfit_butterworth():
+    # a feedthrough floor above three times f-3dB must stay out of the fit
+    freq, h = lowpass_ac()
+    h = np.where(freq > 3.05 * F0, h + 0.02, h)
+    result = acfit.measure(freq, h)
+    assert result["gain_dc_db"] == pytest.approx(20 * np.log10(GAIN), abs=1e-4)
+    assert result["peak_db"] == 0
+    assert result["f3db_khz"] == pytest.approx(480, rel=5e-3)
+    assert result["f0_fit_khz"] == pytest.approx(480, rel=1e-6)
+    assert result["q_fit"] == pytest.approx(Q_BW, rel=1e-6)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_acfit_peaked(sign):
+    q = 2.0
+    freq, h = lowpass_ac(f0=100e3, q=q, points=400)
+    result = acfit.measure(freq, sign * h)
+    peak = 20 * np.log10(q / np.sqrt(1 - 1 / (4 * q**2)))
+    square = (2 - 1 / q**2 + np.sqrt((2 - 1 / q**2) ** 2 + 4)) / 2
+    assert result["peak_db"] == pytest.approx(peak, abs=2e-3)
+    assert result["f3db_khz"] == pytest.approx(100 * np.sqrt(square), rel=1e-3)
+    assert result["f0_fit_khz"] == pytest.approx(100, rel=1e-6)
+    assert result["q_fit"] == pytest.approx(q, rel=1e-6)
+
+
+@pytest.mark.parametrize("magnitude", [[1, 1.3, 1.1, 0.5, 0.2], [1, 1.1, 1.3, 0.5, 0.2]])
+def test_acfit_peak_takes_largest(magnitude):
+    freq = np.array([1e3, 1e4, 1e5, 1e6, 1e7])
+    peak_db = acfit.levels(freq, np.array(magnitude, dtype=complex))[1]
+    assert peak_db == pytest.approx(20 * np.log10(1.3))
+
+
+def test_acfit_f3db_interpolates_in_log_frequency():
+    freq = np.array([1e3, 1e4, 1e5])
+    h = 10 ** (np.array([0, -1, -5]) / 20)
+    f3db = acfit.levels(freq, h)[2]
+    assert f3db == pytest.approx(10 ** (4 + (3.0103 - 1) / 4), rel=1e-4)
+
+
+def test_acfit_never_falls_fails():
+    freq = np.array([1e3, 1e4, 1e5])
+    with pytest.raises(MeasureError, match="never falls"):
+        acfit.levels(freq, np.array([1, 0.9, 0.8], dtype=complex))
+
+
+def test_acfit_real_file():
+    result = acfit.measure(*acfit.load(CASES / "rlc_ac.dat"))
+    assert result["f0_fit_khz"] == pytest.approx(100, rel=1e-5)
+    assert result["q_fit"] == pytest.approx(1, rel=1e-5)
+    assert result["f3db_khz"] == pytest.approx(127.202, rel=2e-3)
+
+
+def test_acfit_ratio(tmp_path, capsys):
+    high = write_ac(tmp_path / "high.dat", *lowpass_ac(f0=800e3))
+    low = write_ac(tmp_path / "low.dat", *lowpass_ac(f0=100e3))
+    assert acfit.main(["--ratio", str(high), str(low)]) == 0
+    assert figures(capsys.readouterr().out)["f3db_ratio"] == pytest.approx(8, rel=3e-3)
+
+
+# -----------------------------------------------------------------------------
+# Step reading
+# -----------------------------------------------------------------------------
+
+EDGES = [5e-6, 15e-6, 25e-6, 35e-6]
+
+
+@pytest.mark.parametrize("first, stop", [(1, 40e-6), (1, 45.2e-6), (-1, 40e-6), (-1, 45.2e-6)])
+def test_step_both_edges(first, stop):
+    # the edge in use carries f0, the others sit far off it
+    used = 2 if stop < 45e-6 else 3
+    f0s = [300e3, 700e3, 300e3, 700e3]
+    f0s[used] = F0
+    result = step.measure(*step_run(EDGES, f0s, stop, first=first), ISTEP, RPATH)
+    assert result["step_gain_db"] == pytest.approx(20 * np.log10(GAIN), abs=0.01)
+    assert result["f0_step_khz"] == pytest.approx(480, rel=5e-3)
+    assert result["q_step"] == pytest.approx(Q_BW, rel=1e-2)
+    assert result["overshoot_pct"] == pytest.approx(100 * np.exp(-np.pi), rel=2e-2)
+    assert result["tp_us"] == pytest.approx(1e6 / (F0 * np.sqrt(2)), rel=5e-3)
+
+
+def test_step_peaked_response():
+    result = step.measure(*step_run(EDGES, [F0] * 4, 40e-6, q=1.5), ISTEP, RPATH)
+    assert result["q_step"] == pytest.approx(1.5, rel=1e-2)
+    assert result["f0_step_khz"] == pytest.approx(480, rel=5e-3)
+
+
+def test_step_wrong_polarity_fails():
+    time, response, square = step_run(EDGES, [F0] * 4, 40e-6)
+    with pytest.raises(MeasureError, match="not positive"):
+        step.measure(time, 0.6 - response, square, ISTEP, RPATH)
+
+
+def test_step_without_overshoot_fails():
+    with pytest.raises(MeasureError, match="overshoot"):
+        step.measure(*step_run(EDGES, [F0] * 4, 40e-6, q=0.45), ISTEP, RPATH)
+
+
+def test_step_without_whole_half_period_fails():
+    with pytest.raises(MeasureError, match="fewer than two"):
+        step.measure(*step_run(EDGES[:1], [F0], 12e-6), ISTEP, RPATH)
+
+
+# -----------------------------------------------------------------------------
+# THD
+# -----------------------------------------------------------------------------
+
+def test_thd_second_and_third():
+    harmonics = {1: 7.2e-6, 2: 7.2e-8, 3: 2.16e-8}
+    result = thd.measure(*sine_run(harmonics, 100e-6, 3.6), 20e3, 100e-6)
+    assert result["gain_pass_db"] == pytest.approx(20 * np.log10(0.9), abs=0.01)
+    assert result["thd_dbc"] == pytest.approx(10 * np.log10(1e-4 + 9e-6), abs=0.05)
+
+
+def test_thd_counts_ninth_not_tenth():
+    harmonics = {1: 8e-6, 9: 8e-8, 10: 4e-7}
+    result = thd.measure(*sine_run(harmonics, 50e-6, 2.5), 20e3, 50e-6)
+    assert result["thd_dbc"] == pytest.approx(-40, abs=0.1)
+
+
+def test_thd_short_run_fails():
+    with pytest.raises(MeasureError, match="whole period"):
+        thd.measure(*sine_run({1: 8e-6, 2: 1e-8}, 50e-6, 1.9), 20e3, 50e-6)
+
+
+# -----------------------------------------------------------------------------
+# Test mode and command lines
+# -----------------------------------------------------------------------------
+
+def test_testmode_end_to_end(tmp_path):
+    ac = write_ac(tmp_path / "ac.dat", *lowpass_ac(gain=0.9))
+    time, response, square = step_run(EDGES, [490e3] * 4, 40e-6, first=-1)
+    tran = write(tmp_path / "tran.dat", ["time", "vd", "sq"], [time, response, square])
+    run = command("testmode", "--ac", ac, "--tran", tran, "--rpath", RPATH, "--istep", ISTEP)
+    assert run.returncode == 0, run.stderr
+    result = figures(run.stdout)
+    assert list(result) == ["step_gain_err_db", "f0_err_pct", "step_gain_db",
+                            "gain_dc_db", "f0_step_khz", "f0_fit_khz"]
+    assert result["step_gain_err_db"] == pytest.approx(20 * np.log10(GAIN / 0.9), abs=0.01)
+    assert result["f0_err_pct"] == pytest.approx(100 * (490 / 480 - 1), abs=0.5)
+    assert result["f0_fit_khz"] == pytest.approx(480, rel=1e-5)
+
+
+def test_thd_command(tmp_path):
+    time, output, source = sine_run({1: 8e-6, 3: 8e-8}, 100e-6, 3.6)
+    path = write(tmp_path / "tone.dat", ["time", "io", "ii"], [time, output, source])
+    run = command("thd", path, "--freq", 20e3, "--from", 100e-6)
+    assert run.returncode == 0, run.stderr
+    assert figures(run.stdout)["thd_dbc"] == pytest.approx(-40, abs=0.05)
+
+
+@pytest.mark.parametrize("module, args", [
+    ("acfit", ["absent.dat"]),
+    ("acfit", [CASES / "garbled.dat"]),
+    ("step", [CASES / "rlc_ac.dat", "--istep", 1e-6, "--rpath", 1e3]),
+    ("thd", [CASES / "garbled.dat", "--freq", 1e3]),
+])
+def test_command_failures(module, args):
+    run = command(module, *args)
+    assert run.returncode == 1
+    assert run.stdout == "" and "error" in run.stderr
+
+
+def test_command_failures_in_process(tmp_path, capsys):
+    empty = tmp_path / "empty.dat"
+    empty.write_text("")
+    assert acfit.main([str(empty)]) == 1
+    assert acfit.main([str(CASES / "rlc_ac.dat"), "--vector", "vout"]) == 1
+    assert testmode.main(["--ac", str(empty), "--tran", str(empty),
+                          "--rpath", "1e3", "--istep", "1e-6"]) == 1
+    with pytest.raises(SystemExit) as stop:
+        step.main([str(empty), "--istep", "-1e-6", "--rpath", "1e3"])
+    assert stop.value.code == 1
+    assert capsys.readouterr().out == ""

@@ -34,3 +34,50 @@ result is now carried to the next analysis in a control variable.
 The tran bench wrote no data file, because the current of an independent
 current source is not a vector in ngspice. The bench writes the known input
 tone from the time vector instead.
+
+5 Power-down operating point does not converge
+==============================================
+
+Benches that started with pd high stopped at the operating point, and the
+transient fallback failed too. In power-down most nodes of the core float.
+Every bench now starts powered and takes pd high later, and the harness
+gives start values to the log nodes. Newton still missed the operating point
+at code 31 until those start values were given, and a shunt of 1 TOhm on
+every node (the rshunt option) was added for the same reason.
+
+6 HBT self-heating stalls at zero current
+========================================
+
+With pd asserted the transient stopped with a time step too small in the
+INT1 source transistor. The self-heating network of npn13G2 misbehaves at
+zero current. The core and bias HBTs run with selft=0; at a few microamperes
+the rise is under 0.1 K.
+
+7 VCE over 1.5 V after pd release
+=================================
+
+The vce bench read 1.75 V at tt: the INT1 follower and the I_LQ transistor of
+QFB had a fixed cascode gate, which rose at once on release while their
+emitters waited for the DAC to wake up. Both cascodes now take the tuning
+gate vct, which follows the DAC's replica leg. The run then read 1.53 V on
+the output transistors during the supply ramp at code 0, where the state
+nodes were still below their precharge level and the output transistors
+carried no current under a fully biased cascode. The output cascode gate is
+now pulled to vss in hold as well as in pd. The worst VCE at tt is 1.22 V.
+
+8 Logic simulation stalls in the kit cells
+==========================================
+
+The testmode bench stopped with a time step too small on a node inside the
+tie-high cell, then on inner nodes of flip-flops. The tie cell was removed by
+feeding the synchroniser and test_on registers from live nets. The kit
+cells' inner nodes hold less charge than ngspice's default charge tolerance,
+so the testmode deck sets chgtol=1e-16; this also keeps the flip-flops from
+capturing on the wrong edge. clk_test carries a 50 fF pin load.
+
+9 Repeated time points in the tester's data
+===========================================
+
+The step reading refused the transient data because ngspice writes the same
+time twice at breakpoints. The testmode bench linearizes the two vectors onto
+the run's 20 ns step before writing them.

@@ -9,7 +9,7 @@ LIBERTY  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_ty
 CELLS    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 NETLIST  := $(BUILD)/logic/virbiq_testctl.spice
 
-.PHONY: all logic test ac clean
+.PHONY: all logic test ac vce clean
 
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -35,6 +35,11 @@ test: logic
 # Main job: the whole filter's response at the typical corner
 ac: logic
 	signoff sim signoff/virbiq.toml ac --corner tt
+
+# VCE sweep of the cascoded HBTs at every corner, recorded in the design
+# review log
+vce: logic
+	signoff sim signoff/virbiq.toml vce --at code=0,1,4,31
 
 clean:
 	rm -rf $(BUILD)

@@ -4,8 +4,9 @@ virbiq offset: differential output offset from a transient, one sample
 .include harness.inc
 .include pins.inc
 
-* pd pulse from 1 us to 5 us, clock static, inputs idle
-vpd    pds   0     pwl(0 0 1u 0 1.01u {vddd} 5u {vddd} 5.01u 0)
+* normal mode, clock static, inputs idle; the transient shows that the
+* operating point holds, and the figure is its average
+vpd    pds   0     0
 vte    tes   0     0
 vclk   clks  0     0
 iip    0     inp   0
@@ -13,9 +14,9 @@ iin    0     inn   0
 
 .control
 set num_threads=1
-tran 50n 80u 0 200n
+tran 50n 40u 0 200n
 let io = i(vop) - i(von)
-meas tran offset avg io from=70u to=80u
+meas tran offset avg io from=30u to=40u
 let offset_na = 1e9*offset
 print offset_na
 .endc

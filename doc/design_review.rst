@@ -41,9 +41,11 @@ revision.
        I, pulled to vss in hold (pd or code 0). The sink-loop follower of
        INT1 and the I_LQ branch of QFB take the same gate, and the output
        cascode gate is pulled to vss in hold.
-     - Bench vce, row vce_max: worst VCE of every cascoded HBT through a
-       supply ramp at code 0, a step to codes 0, 1, 4 and 31 and a pd pulse,
-       every corner.
+     - Bench vce, run by ``make vce`` at codes 0, 1, 4 and 31 and every
+       corner: worst VCE of every cascoded HBT through a supply ramp, a step
+       to code 0 and back, and a pd pulse. It is not a CI row yet, because
+       some of its runs stop with a time step too small at the hold steps.
+       Its results are in section 4.
    * - 3
      - tt, 30 samples: the level shifts that carry the copies of I into
        INT1 are in the DC loop, so N = 12 junctions, not 8.
@@ -108,9 +110,11 @@ what this revision does about it.
        nodes low while the cascode gates come up, so VCE approaches 2 V.
      - Hold is pd or code 0, and it precharges the state nodes and pulls the
        output cascode gate low. The INT1 follower and QFB cascodes share the
-       tuning gate, which wakes with the DAC. A supply ramp with a valid code
-       and pd low is not yet run.
-     - Bench vce, row vce_max.
+       tuning gate, which wakes with the DAC. The case held for the supply
+       ramp with a valid code and pd low: the output transistors reach about
+       1.65 V at slow_cold while the state nodes are still low. A power-on
+       hold is needed and is not built yet; the case is listed as open.
+     - Bench vce (``make vce``), section 4.
    * - 11
      - The offset row names no code; at code 1 the MOS copies of I carry
        1/31 of their code 31 current and match worse.
@@ -131,3 +135,39 @@ they get the same reading.
   it, so the DAC sinks a copy of I at the input, x and y nodes.
 * QFB is a four-junction loop VBE(I_EQ) + VBE(I) = VBE(I_LQ) + VBE(k I) whose
   output transistors sink k I from each y node.
+
+4 VCE sweep results
+===================
+
+The following table gives the worst VCE of the cascoded HBTs from
+``make vce`` (schematic, bench vce) at each corner and code. The run ramps
+the supply in 10 us with the code set and pd low, steps to code 0 at 30 us
+and back at 45 us, and pulses pd from 60 us to 80 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code 0
+     - Code 1
+     - Code 4
+     - Code 31
+   * - tt
+     - 0.30 V
+     - 1.63 V
+     - 1.62 V
+     - 1.62 V
+   * - slow_cold
+     - 0.24 V
+     - 1.65 V
+     - 1.65 V
+     - 1.65 V
+   * - fast_hot
+     - 0.24 V
+     - 1.60 V
+     - stopped at 30.04 us, time step too small
+     - stopped at 30.04 us, time step too small
+
+Every figure over 1.5 V is the output transistor during the supply ramp.
+In an earlier form of the bench, which ramped the supply at code 0, the worst
+figure at tt was 1.22 V at codes 0, 1, 4 and 31.

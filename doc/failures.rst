@@ -81,3 +81,24 @@ capturing on the wrong edge. clk_test carries a 50 fF pin load.
 The step reading refused the transient data because ngspice writes the same
 time twice at breakpoints. The testmode bench linearizes the two vectors onto
 the run's 20 ns step before writing them.
+
+10 VCE over 1.5 V during a supply ramp with a valid code
+========================================================
+
+Once the vce bench ramped the supply with a valid code set and pd low, the
+output transistors read 1.62 V at tt and 1.65 V at slow_cold just after the
+ramp. The state nodes start near 0 V, so the output transistors carry almost
+no current while their cascode gate is already up. Hold acts only for pd and
+code 0, so nothing precharges the nodes during the ramp. The fix is a
+power-on hold that holds the precharge until the supply and the state nodes
+are up; it is not built yet, and the case is listed in signoff/pending.
+
+11 VCE sweep runs stop at the hold steps
+========================================
+
+Several runs of the vce bench stop with a time step too small just after a
+step into hold, on nodes that lose every current there (the QFB base node and
+the bias replica stacks). Holding the replica stacks' inner nodes to vss,
+slower code edges and a finer time step each helped some runs and not
+others. The sweep is a make target until every run completes; it is not a CI
+row.

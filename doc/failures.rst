@@ -98,7 +98,8 @@ are up; it is not built yet, and the case is listed in signoff/pending.
 
 Several runs of the vce bench stop with a time step too small just after a
 step into hold, on nodes that lose every current there (the QFB base node and
-the bias replica stacks). Holding the replica stacks' inner nodes to vss,
-slower code edges and a finer time step each helped some runs and not
-others. The sweep is a make target until every run completes; it is not a CI
+the bias replica stacks). Slower code edges, a finer time step and a
+larger Newton iteration limit each helped some runs and not others. Holding
+the replica stacks' inner nodes to vss in hold was also tried; it made the
+fast_hot start-up run stop at the pd edge, so it was taken out. The sweep is a make target until every run completes; it is not a CI
 row.

@@ -89,8 +89,6 @@ XQT2 ct2  ct2   ct1 vss npn13G2      Nx=1   selft=0
 XQT1 ct1  ct1   vss vss npn13G2      Nx=1   selft=0
 XHCT vct  holdh vss vss sg13_hv_nmos w=1u   l=0.5u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XHIR irep holdh vss vss sg13_hv_nmos w=1u   l=0.5u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XHT2 ct2  holdh vss vss sg13_hv_nmos w=1u   l=0.5u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; stack nodes held too, so none floats in hold
-XHT1 ct1  holdh vss vss sg13_hv_nmos w=1u   l=0.5u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 
 * ----------------------------------------------------------------------------
@@ -116,8 +114,6 @@ XDCP vcp pdhb vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u p
 XDPA pa  pdhb vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XDGN gn  pdh  vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XDCO vco holdh vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XDC2 co2 holdh vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; stack nodes held too, so none floats in hold
-XDC1 co1 holdh vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 
 * ----------------------------------------------------------------------------

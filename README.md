@@ -3,9 +3,9 @@
 virbiq is a fully differential class-A log-domain Butterworth low-pass
 biquad on IHP SG13G2. It is the tunable anti-alias filter ahead of the ADC of
 a wearable bio-impedance and PPG front end. A 5-bit code sets the corner
-through the tuning current I, from about 39 kHz at code 1 to 1.2 MHz at
-code 31, and a PTAT reference current keeps the corner flat with
-temperature. A test mode steps the input with a known current and brings the
+through the tuning current I, in steps of I_REF/48, so f0 is proportional to
+the code (464 kHz at code 12 and tt, section 2), and a PTAT reference current
+keeps the corner flat with temperature. A test mode steps the input with a known current and brings the
 output out on two pads, so that a tester reads the DC gain and f0 from the
 step response.
 
@@ -38,12 +38,40 @@ SystemVerilog in `logic/`, synthesised onto sg13g2_stdcell by `make logic`.
 
 ## 2 Results
 
-The following table gives the figures of the sign-off run named in each
-row. All come from the schematic (transistor netlists with junction areas
-and estimated wire loads); nothing is yet extracted from a layout and there
-is no model yet.
+The following table gives the figures of the run `signoff run
+signoff/virbiq.toml` made by `bash .ci/run` in a fresh clone (720 s on 8
+cores; SIGNOFF OPEN), on the revision just before this table, whose circuits
+and benches are unchanged since. Each figure is the worst over the corners
+that its row names, and all come from the schematic (transistor netlists
+with junction areas and estimated wire loads). Nothing is yet extracted from
+a layout, and there is no model yet.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Full-scale 20 kHz gain, typical (function_typ) | -1 to 1 dB | -0.09 dB | tt | met |
+| Full-scale 20 kHz gain (function) | -1 to 1 dB | -0.11 dB | slow_cold | met |
+| f-3dB at code 12 (f3db_c12) | 384 to 576 kHz | 423 kHz (464 at tt, 514 at fast_hot) | slow_cold | met |
+| f-3dB code 31 over code 4 (tuning_ratio) | at least 6.5 | 7.81 | fast_hot | met |
+| DC gain, codes 4, 12, 31 (gain_dc) | -1 to 1 dB | -0.20 dB | slow_cold, code 4 | met |
+| Passband peaking, codes 4, 12, 31 (peaking) | at most 1 dB | 0 dB | all | met |
+| Input-referred noise, code 12 (noise) | at most 10 nA | 8.94 nA | fast_hot | met |
+| Offset, 3 sigma of 30 samples (offset) | -500 to 500 nA | 7036 nA | tt | missed, pending |
+| Offset at code 1 (offset_code1) | -500 to 500 nA | 5779 nA | tt | missed, pending |
+| Supply current, code 31, 3.3 V (supply) | at most 250 uA | 150 uA | tt | met |
+| THD, 8 uA peak, 20 kHz (thd, stretch) | at most -50 dBc | -72.8 dBc | tt | met |
+| Step gain less AC DC gain (step_gain) | -0.5 to 0.5 dB | -0.19 dB | slow_cold | met |
+| Step f0 less AC-fitted f0 (step_f0) | -5 to 5 % | 2.38 % | fast_hot | met |
+| Ringing 10 to 20 us after a step, code 31 (stability) | at most 40 nA | under 0.001 nA | fast_hot | met |
+| pd release to 2 %, code 4 (startup) | at most 100 us | 11.3 us | slow_cold | met |
+| R_path read with the bypass closed, ratio (cal_bypass_closed) | at most 0.8 | 0.54 | fast_hot | met |
+| Noise added by the output sensing (sense_noise) | at most 0.5 nA | 0.016 nA | fast_hot | met |
+| Model f-3dB against transistors (model_f3db) | -3 to 3 % | | | not built, pending |
+| Logic bench, reset test, flow rows | | | | not built, pending |
+
+The VCE sweep (`make vce`, schematic) reads up to 1.65 V on the output
+transistors during a supply ramp with a valid code, over the 1.5 V that the
+specification allows; it is listed in `signoff/pending`, and its table is in
+the design review log, section 4.
 
 ## 3 Tools
 

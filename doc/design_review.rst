@@ -140,7 +140,8 @@ they get the same reading.
 ===================
 
 The following table gives the worst VCE of the cascoded HBTs from
-``make vce`` (schematic, bench vce) at each corner and code. The run ramps
+``make vce`` (schematic, bench vce) at each corner and code, run on the
+revision that carries this table. The run ramps
 the supply in 10 us with the code set and pd low, steps to code 0 at 30 us
 and back at 45 us, and pulses pd from 60 us to 80 us.
 
@@ -164,7 +165,7 @@ and back at 45 us, and pulses pd from 60 us to 80 us.
      - 1.65 V
    * - fast_hot
      - 0.24 V
-     - 1.60 V
+     - stopped at 30.04 us, time step too small
      - stopped at 30.04 us, time step too small
      - stopped at 30.04 us, time step too small
 

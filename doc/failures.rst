@@ -63,7 +63,8 @@ gate vct, which follows the DAC's replica leg. The run then read 1.53 V on
 the output transistors during the supply ramp at code 0, where the state
 nodes were still below their precharge level and the output transistors
 carried no current under a fully biased cascode. The output cascode gate is
-now pulled to vss in hold as well as in pd. The worst VCE at tt is 1.22 V.
+now pulled to vss in hold as well as in pd. With the supply ramped at code 0
+the worst VCE at tt was then 1.22 V; note 10 covers a ramp with a valid code.
 
 8 Logic simulation stalls in the kit cells
 ==========================================
@@ -98,8 +99,9 @@ are up; it is not built yet, and the case is listed in signoff/pending.
 
 Several runs of the vce bench stop with a time step too small just after a
 step into hold, on nodes that lose every current there (the QFB base node and
-the bias replica stacks). Slower code edges, a finer time step and a
-larger Newton iteration limit each helped some runs and not others. Holding
-the replica stacks' inner nodes to vss in hold was also tried; it made the
-fast_hot start-up run stop at the pd edge, so it was taken out. The sweep is a make target until every run completes; it is not a CI
-row.
+the bias replica stacks). Slower code edges and a finer time step each
+moved the stop to other runs without clearing it, and a Newton iteration
+limit of 100 (itl4, kept in the configuration) changed none of the failing
+runs. Holding the replica stacks' inner nodes to vss in hold was also tried;
+it made the fast_hot start-up run stop at the pd edge, so it was taken out.
+The sweep is a make target until every run completes; it is not a CI row.

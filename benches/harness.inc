@@ -11,10 +11,11 @@ xdut   vdd 0 vddd iref inp inn outp outn tp tn code4 code3 code2 code1 code0 pd 
 
 * Start values for the log nodes. Without them Newton can miss the
 * operating point at code 31, where the tuning branches carry most current.
-.nodeset v(xdut.inp)=0.72 v(xdut.inn)=0.72 v(xdut.xp)=0.72 v(xdut.xn)=0.72
-+ v(xdut.yp)=0.72 v(xdut.yn)=0.72 v(xdut.qa)=0.72 v(xdut.qb)=0.72
-+ v(xdut.gup)=1.43 v(xdut.gun)=1.43 v(xdut.gxp)=1.43 v(xdut.gxn)=1.43
-+ v(xdut.gyp)=1.43 v(xdut.gyn)=1.43 v(xdut.qc)=1.43
+.nodeset v(xdut.inp)=0.57 v(xdut.inn)=0.57 v(xdut.xp)=0.57 v(xdut.xn)=0.57
++ v(xdut.yp)=0.57 v(xdut.yn)=0.57 v(xdut.xrp)=0.57 v(xdut.xrn)=0.57
++ v(xdut.qa)=0.62 v(xdut.qb)=0.55
++ v(xdut.gup)=1.12 v(xdut.gun)=1.12 v(xdut.gxp)=1.12 v(xdut.gxn)=1.12
++ v(xdut.gyp)=1.12 v(xdut.gyn)=1.12 v(xdut.qc)=1.3
 
 * PTAT reference, 10 uA at 27 C
 biref  0     iref  i = 10u*(temper+273.15)/300.15

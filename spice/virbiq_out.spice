@@ -5,14 +5,27 @@
 * the bypass opens and the current also flows through R_T, whose inner end
 * is the test pad.
 
-* HBT self-heating is off: at a few uA it is under 0.1 K, and with it on
-* the model stalls at zero current in power-down.
-
 .subckt virbiq_out vdd vss yp yn outp outn tp tn vco tenh tenhb
 
 * output transistors
-xop    cop   yp    vss   vss   npn13G2  Nx=1 selft=0 $ unit junction, H0 = 1 against the input diode
-xon    con   yn    vss   vss   npn13G2  Nx=1 selft=0 $ unit junction, H0 = 1 against the input diode
+xop_1    cop   yp    vss   vss   virbiq_q32   $ 288 units, H0 = 1 against the input array
+xop_2    cop   yp    vss   vss   virbiq_q32
+xop_3    cop   yp    vss   vss   virbiq_q32
+xop_4    cop   yp    vss   vss   virbiq_q32
+xop_5    cop   yp    vss   vss   virbiq_q32
+xop_6    cop   yp    vss   vss   virbiq_q32
+xop_7    cop   yp    vss   vss   virbiq_q32
+xop_8    cop   yp    vss   vss   virbiq_q32
+xop_9    cop   yp    vss   vss   virbiq_q32
+xon_1    con   yn    vss   vss   virbiq_q32   $ 288 units
+xon_2    con   yn    vss   vss   virbiq_q32
+xon_3    con   yn    vss   vss   virbiq_q32
+xon_4    con   yn    vss   vss   virbiq_q32
+xon_5    con   yn    vss   vss   virbiq_q32
+xon_6    con   yn    vss   vss   virbiq_q32
+xon_7    con   yn    vss   vss   virbiq_q32
+xon_8    con   yn    vss   vss   virbiq_q32
+xon_9    con   yn    vss   vss   virbiq_q32
 xmcop   tp    vco   cop   vss   sg13_hv_nmos  w=2u l=1u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u   $ output cascode, VCE about 0.4 V above VBE
 xmcon   tn    vco   con   vss   sg13_hv_nmos  w=2u l=1u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u   $ output cascode, VCE about 0.4 V above VBE
 

@@ -4,20 +4,20 @@
 * Translinear loop VBE(I_EQ) + VBE(I) = VBE(I_LQ) + VBE(k I), so each half's
 * INT2 node is discharged by k I with k = I_EQ / I_LQ = 1/Q.
 
-* HBT self-heating is off: at a few uA it is under 0.1 K, and with it on
-* the model stalls at zero current in power-down.
-
 .subckt virbiq_qfb vdd vss qa qb qc yp yn vct
 
 * loop
-xeq    qa    qa    vss   vss   npn13G2  Nx=1 selft=0 $ carries I_EQ
+xeq_1    qa    qa    vss   vss   virbiq_q32   $ carries I_EQ; 64 units against each sink array, so k = I_EQ/I_LQ
+xeq_2    qa    qa    vss   vss   virbiq_q32
 xtun   qc    qc    qa    vss   npn13G2  Nx=1 selft=0 $ carries I, stacked on I_EQ
 xlq    clq   qc    qb    vss   npn13G2  Nx=1 selft=0 $ carries I_LQ
 xmclq   vdd   vct   clq   vss   sg13_hv_nmos  w=2u l=1u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u   $ gated by the tuning replica, so it wakes with the DAC
 
 * damping sinks
-xdmp   yp    qb    vss   vss   npn13G2  Nx=1 selft=0 $ k I out of the p state node
-xdmn   yn    qb    vss   vss   npn13G2  Nx=1 selft=0 $ k I out of the n state node
+xdmp_1   yp    qb    vss   vss   virbiq_q32   $ k I out of the p state node, 64 units set the level of x
+xdmp_2   yp    qb    vss   vss   virbiq_q32
+xdmn_1   yn    qb    vss   vss   virbiq_q32   $ k I out of the n state node
+xdmn_2   yn    qb    vss   vss   virbiq_q32
 
 * wire loads
 xwqb   qb    vss   cparasitic  c=20f                $ runs to both halves

@@ -19,8 +19,8 @@ xdac   vdd vss idref b4 b4b b3 b3b b2 b2b b1 b1b b0 b0b holdh holdhb
 
 * filter core
 xlog   vss inp inn                                       virbiq_log
-xint1  vdd vss inp inn xp xn yp yn gup gun gyp gyn vct fcp fcn  virbiq_int1
-xint2  vdd vss yp yn gxp gxn xrp xrn fcp fcn vct           virbiq_int2
+xint1  vdd vss inp inn xp xn yp yn gup gun gyp gyn vct     virbiq_int1
+xint2  vdd vss xp xn yp yn gxp gxn xrp xrn vct vco     virbiq_int2
 xqfb   vdd vss qa qb qc yp yn vct                        virbiq_qfb
 xout   vdd vss yp yn outp outn tp tn vco tenh tenhb      virbiq_out
 

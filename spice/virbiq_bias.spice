@@ -13,7 +13,7 @@
 * power-down without the mirrors seeing it.
 XPASS iref pdhb gn  vss sg13_hv_nmos w=4u     l=0.5u ng=1  as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u   ; few mV drop at 12 uA
 XNREF gn   gn   vss vss sg13_hv_nmos w=24u    l=10u  ng=12 as=5.16p  ad=4.56p  ps=33.16u pd=28.56u  ; W/L 2.4, about 0.9 V at 10 uA
-XNLQ  ilq  gn   vss vss sg13_hv_nmos w=15.12u l=10u  ng=8  as=3.44p  ad=2.873p ps=22.54u pd=18.16u  ; 0.63 of the diode width
+XNLQ  ilq  gn   vss vss sg13_hv_nmos w=13.34u l=10u  ng=7  as=3.07p  ad=2.54p  ps=20.01u pd=16.05u  ; 0.556 of the diode width, k = 1.62 offsets the arrays' lag
 XNM   vcp  gn   vss vss sg13_hv_nmos w=6u     l=10u  ng=3  as=1.44p  ad=1.44p  ps=9.44u  pd=9.44u   ; 0.25 of the diode width
 XNA   pa   gn   vss vss sg13_hv_nmos w=2.4u   l=10u  ng=1  as=0.816p ad=0.816p ps=5.48u  pd=5.48u   ; 0.1 of the diode width
 

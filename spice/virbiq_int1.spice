@@ -7,7 +7,7 @@
 * readout takes off the VBE(x). Each of the six junctions of a half is 288
 * written-out units, because all six set the DC gain and so the offset.
 
-.subckt virbiq_int1 vdd vss inp inn xp xn yp yn gup gun gyp gyn vct fcp fcn
+.subckt virbiq_int1 vdd vss inp inn xp xn yp yn gup gun gyp gyn vct
 
 * p half, source
 xlsup_1  gup   gup   inp   vss   virbiq_q32   $ level shift of u by VBE(I), 288 units like every loop junction
@@ -67,7 +67,7 @@ xsnkp_6  xp    kp    vss   vss   virbiq_q32
 xsnkp_7  xp    kp    vss   vss   virbiq_q32
 xsnkp_8  xp    kp    vss   vss   virbiq_q32
 xsnkp_9  xp    kp    vss   vss   virbiq_q32
-xmcfp    fcp   vct   cfp   vss   sg13_hv_nmos  w=2u l=1u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u   $ gated by the tuning replica; its drain hands x to the replica in INT2
+xmcfp    vdd   vct   cfp   vss   sg13_hv_nmos  w=2u l=1u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u   $ gated by the tuning replica, so it wakes with the DAC
 
 * p half, state capacitor
 xc1p     xp    vss   cap_cmim  w=70u l=70u          $ 7.35 pF unit, with 2.9 pF of array junctions 32 pF at tt
@@ -133,7 +133,7 @@ xsnkn_6  xn    kn    vss   vss   virbiq_q32
 xsnkn_7  xn    kn    vss   vss   virbiq_q32
 xsnkn_8  xn    kn    vss   vss   virbiq_q32
 xsnkn_9  xn    kn    vss   vss   virbiq_q32
-xmcfn    fcn   vct   cfn   vss   sg13_hv_nmos  w=2u l=1u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u   $ gated by the tuning replica; its drain hands x to the replica in INT2
+xmcfn    vdd   vct   cfn   vss   sg13_hv_nmos  w=2u l=1u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u   $ gated by the tuning replica, so it wakes with the DAC
 
 * n half, state capacitor
 xc1n     xn    vss   cap_cmim  w=70u l=70u          $ 7.35 pF unit, with 2.9 pF of array junctions 32 pF at tt

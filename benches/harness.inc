@@ -9,13 +9,14 @@
 * device under test
 xdut   vdd 0 vddd iref inp inn outp outn tp tn code4 code3 code2 code1 code0 pd test_en clk_test  virbiq
 
-* Start values for the log nodes. Without them Newton can miss the
-* operating point at code 31, where the tuning branches carry most current.
-.nodeset v(xdut.inp)=0.57 v(xdut.inn)=0.57 v(xdut.xp)=0.57 v(xdut.xn)=0.57
-+ v(xdut.yp)=0.57 v(xdut.yn)=0.57 v(xdut.xrp)=0.57 v(xdut.xrn)=0.57
-+ v(xdut.qa)=0.62 v(xdut.qb)=0.55
-+ v(xdut.gup)=1.12 v(xdut.gun)=1.12 v(xdut.gxp)=1.12 v(xdut.gxn)=1.12
-+ v(xdut.gyp)=1.12 v(xdut.gyn)=1.12 v(xdut.qc)=1.3
+* Start values for the log nodes, from a code 12 operating point at tt.
+* Without them Newton can miss the operating point at code 31, where the
+* tuning branches carry most current.
+.nodeset v(inp)=0.562 v(inn)=0.562 v(xdut.xp)=0.571 v(xdut.xn)=0.571
++ v(xdut.yp)=0.563 v(xdut.yn)=0.563 v(xdut.xrp)=0.572 v(xdut.xrn)=0.572
++ v(xdut.gup)=1.10 v(xdut.gun)=1.10 v(xdut.gyp)=1.10 v(xdut.gyn)=1.10
++ v(xdut.gxp)=1.15 v(xdut.gxn)=1.15 v(xdut.xint1.kp)=0.531 v(xdut.xint1.kn)=0.531
++ v(xdut.qa)=0.613 v(xdut.qb)=0.589 v(xdut.qc)=1.30 v(xdut.vct)=2.43 v(xdut.vco)=2.11
 
 * PTAT reference, 10 uA at 27 C
 biref  0     iref  i = 10u*(temper+273.15)/300.15

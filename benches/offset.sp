@@ -14,9 +14,9 @@ iin    0     inn   0
 
 .control
 set num_threads=1
-tran 50n 40u 0 200n
+tran 50n 12u 0 200n
 let io = i(vop) - i(von)
-meas tran offset avg io from=30u to=40u
+meas tran offset avg io from=8u to=12u
 let offset_na = 1e9*offset
 print offset_na
 .endc

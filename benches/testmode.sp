@@ -14,11 +14,13 @@ virbiq testmode: step gain and f0 read by the tester against the AC fit
 * the run with a time step too small.
 .options chgtol=1e-16
 
-* pd high from 0.5 us and test_en high, then pd released at 6 us; normal
-* mode for the AC run. The tester starts its clock just before the release.
+* Normal mode for the AC run, with the logic in reset. test_en rises at
+* 0.3 us and pd is high from 0.5 us to 6 us. The tester holds its 1 MHz
+* clock for 30 us after the release, because the unit gate line of the DAC
+* takes up to 27 us at slow_cold to bring I within 1 %.
 vpd    pds   0     dc 0 pwl(0 0 0.5u 0 0.51u {vddd} 6u {vddd} 6.01u 0)
-vte    tes   0     dc 0 pwl(0 {vddd} 1 {vddd})
-vclk   clks  0     dc 0 pulse(0 {vddd} 5.75u 5n 5n 245n 500n)
+vte    tes   0     dc 0 pwl(0 0 0.3u 0 0.31u {vddd})
+vclk   clks  0     dc 0 pulse(0 {vddd} 36u 5n 5n 495n 1u)
 
 * calibration current from 1.5 us to 5 us
 ical   tn    tp    dc 0 pwl(0 0 1.5u 0 1.6u 10u 5u 10u 5.1u 0)
@@ -34,7 +36,7 @@ set wr_vecnames
 ac dec 40 1k 20meg
 let h = i(vop) - i(von)
 wrdata ac.dat h
-tran 20n 58u 0 20n
+tran 50n 55u 0 50n
 let vd = v(tp) - v(tn)
 meas tran vcal avg vd from=3.5u to=5u
 meas tran vidle avg vd from=5.5u to=5.95u

@@ -12,7 +12,7 @@ module virbiq_testctl (
 
     logic       reset_n_pin;
     logic [1:0] sync;
-    logic [5:0] count;
+    logic [3:0] count;
 
     assign reset_n_pin = test_en & ~pd;
 
@@ -23,16 +23,16 @@ module virbiq_testctl (
         if (!reset_n_pin) sync <= 2'b00;
         else              sync <= {sync[0], reset_n_pin};
 
-    // Divide by 64
+    // Divide by 16
     always_ff @(posedge clk_test or negedge sync[1])
         if (!sync[1]) begin
             count   <= '0;
             test_on <= 1'b0;
         end else begin
-            count   <= count + 6'd1;
+            count   <= count + 4'd1;
             test_on <= sync[1];
         end
 
-    assign sq = count[5];
+    assign sq = count[3];
 
 endmodule

@@ -9,7 +9,7 @@ LIBERTY  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_ty
 CELLS    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 NETLIST  := $(BUILD)/logic/virbiq_testctl.spice
 
-.PHONY: all logic test ac vce clean
+.PHONY: all logic test ac vce crossings clean
 
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -40,6 +40,13 @@ ac: logic
 # review log
 vce: logic
 	signoff sim signoff/virbiq.toml vce --at code=0,1,4,31
+
+# Corner crossings outside CI: the shortest benches at the corners that the
+# ranges allow beyond the three of the sign-off, recorded in the review log
+crossings: logic
+	for corner in fast_hot_low passive_slow passive_fast; do \
+		signoff sim crossings/virbiq_crossings.toml ac --corner $$corner || exit 1; \
+	done
 
 clean:
 	rm -rf $(BUILD)

@@ -11,16 +11,18 @@ virbiq testmode: step gain and f0 read by the tester against the AC fit
 
 * The kit's logic cells hold less charge on their inner nodes than the
 * default charge tolerance, which then misplaces flip-flop edges or stops
-* the run with a time step too small.
-.options chgtol=1e-16
+* the run with a time step too small. At 1e-15 with trtol=20 the logic
+* takes about 100 time points an edge, against 230 at 1e-16.
+.options chgtol=1e-15 trtol=20
 
 * Normal mode for the AC run, with the logic in reset. test_en rises at
-* 0.3 us and pd is high from 0.5 us to 6 us. The tester holds its 1 MHz
+* 0.3 us and pd is high from 0.5 us to 6 us. The tester holds its 2 MHz
 * clock for 30 us after the release, because the unit gate line of the DAC
-* takes up to 27 us at slow_cold to bring I within 1 %.
+* takes up to 27 us at slow_cold to bring I within 1 %. sq then rises
+* 5 us after the first clock edge, and the run ends one half period later.
 vpd    pds   0     dc 0 pwl(0 0 0.5u 0 0.51u {vddd} 6u {vddd} 6.01u 0)
 vte    tes   0     dc 0 pwl(0 0 0.3u 0 0.31u {vddd})
-vclk   clks  0     dc 0 pulse(0 {vddd} 36u 5n 5n 495n 1u)
+vclk   clks  0     dc 0 pulse(0 {vddd} 36u 5n 5n 245n 500n)
 
 * calibration current from 1.5 us to 5 us
 ical   tn    tp    dc 0 pwl(0 0 1.5u 0 1.6u 10u 5u 10u 5.1u 0)
@@ -36,7 +38,7 @@ set wr_vecnames
 ac dec 40 1k 20meg
 let h = i(vop) - i(von)
 wrdata ac.dat h
-tran 50n 55u 0 50n
+tran 50n 45.2u 0 50n
 let vd = v(tp) - v(tn)
 meas tran vcal avg vd from=3.5u to=5u
 meas tran vidle avg vd from=5.5u to=5.95u

@@ -172,3 +172,150 @@ and back at 45 us, and pulses pd from 60 us to 80 us.
 Every figure over 1.5 V is the output transistor during the supply ramp.
 In an earlier form of the bench, which ramped the supply at code 0, the worst
 figure at tt was 1.22 V at codes 0, 1, 4 and 31.
+
+5 Findings on the first whole circuit
+=====================================
+
+The first whole circuit was read as netlists and benches and probed with
+sensitivity runs at tt. The table below keeps each finding with its failing
+case, the fix in this revision and the run that covers it. Figures quoted
+as covering runs are those of the sign-off run named in the README's results
+table unless the entry names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - tt, codes 1 and 12: a copy of I 1 % wide moves the differential
+       output by 48 to 83 nA (INT1's two level-shift copies, INT2's
+       injection into x and the DAC's sink there). Single 8 um by 4 um PMOS
+       copies spread about 2.4 % at code 1.
+     - serious
+     - INT1's two level-shift copies of each half are binary arrays of PMOS
+       unit sources on one gate line, switched by the code, each unit at
+       I_LSB. INT2's level shift sits on a replica of x (a second readout of
+       64 units, a PMOS mirror and a diode array of 64), so no copy of I
+       meets the state node x.
+     - Rows offset and offset_code1 (bench offset, 30 samples). The
+       sensitivity run, ``make sens``, section 8.
+   * - R2
+     - tt: each of the eight DC-path junctions of a half weighs 181 to
+       211 nA/mV, and with one instance each the offset was 7.0 uA at
+       3 sigma.
+     - serious
+     - Arrays of 288 written-out units (nine units of 32, subcircuit
+       virbiq_q32) on the LOG diode, INT1's six junctions and the OUT
+       transistor of each half. Arrays of 64 on INT2's source and level
+       shift, the x replica and QFB's sinks and I_EQ junction.
+     - Rows offset and offset_code1.
+   * - R3
+     - tt and slow_cold, supply ramp with a valid code and pd low: output
+       HBT VCE 1.62 V and 1.65 V.
+     - serious
+     - See section 6 and the power-on hold of the bias block.
+     - Row vce_max (bench vce), every corner, codes 0, 1, 4 and 31.
+   * - R4
+     - testmode: the AC fit was taken with test_en high and the counter
+       unreset.
+     - minor
+     - The testmode bench takes its AC response with test_en low, so the
+       logic is in reset, and raises test_en only in the transient.
+     - Rows step_gain and step_f0.
+   * - R5
+     - Code 0 recovery had no printed figure.
+     - minor
+     - Bench recovery steps from code 0 to code 12 and prints the time to
+       2 % of final.
+     - Row recovery_code0.
+   * - R6
+     - virbiq_ctrl wrote the same eleven devices out for every signal.
+     - minor
+     - One level-shifter subcircuit, instanced per signal.
+     - Reading of the netlist.
+
+6 Findings on the revised plan
+==============================
+
+The revised plan was read against the first whole circuit with
+single-device runs and copies of the ac bench. Each finding follows with its
+fix in this revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The arrays add about 2.6 pF at x and 1.9 pF at y and pull f0 about
+       8 % low.
+     - serious
+     - The MIM of each state node is four units of 70 um by 70 um
+       (29.4 pF). An AC probe of the state nodes at 20 to 40 MHz read
+       32.7 pF at x and 31.7 pF at y (tt, schematic).
+     - Row f3db_c12, schematic and extracted core.
+   * - V2
+     - The junctions that set the level of x weigh up to 23 nA/mV at code 1
+       through the readout's base current.
+     - serious
+     - Arrays of at least 64 on INT2's source and level shift, the x
+       replica and QFB's sinks.
+     - Row offset_code1.
+   * - V3
+     - testmode: one square-wave period is 128 clock edges, so the run
+       would take 16 to 23 minutes with the arrays. No bench saved
+       selectively.
+     - serious
+     - The divider counts 16 and the tester's clock is held until the DAC
+       has settled, so the run clocks 36 edges. The logic's charge
+       tolerance is 1e-15 with trtol=20. Each bench saves only what it
+       measures.
+     - Run times in the sign-off logs, README section 2.
+   * - V4
+     - The unit gate line of the DAC settles slowly at pd release.
+     - serious
+     - The testmode bench holds the tester's clock for 30 us after the
+       release.
+     - Rows startup and step_gain at slow_cold.
+   * - V5
+     - The arrays lower u and y to about 0.44 V at a full-scale trough at
+       fast_hot, where a cascoded or 0.3 V overdrive sink no longer fits.
+     - serious
+     - The sinks at u, y and the x replica are single low-overdrive NMOS
+       devices with no switch or cascode. The x node has no sink.
+     - Rows function, gain_dc and thd at fast_hot.
+   * - V6
+     - The single-device precharge replica sat about 0.16 V above an array
+       node.
+     - minor
+     - The precharge replica is built at the arrays' density.
+     - Rows startup and vce_max.
+   * - V7
+     - The area figure left out the PMOS units.
+     - minor
+     - Area restated in the datasheet's layout section.
+     - Reading.
+
+7 Changes to the circuit in this revision
+=========================================
+
+The following changes to the plan's circuit were made while closing the
+corners, and are recorded here for the same reading.
+
+* The x replica first took the follower's collector current through a PMOS
+  mirror. Its lag raised Q at code 31 to 3.4 dB of peaking (failure note
+  12). It is now a second readout of 64 units on x with its own cascode on
+  the output cascode gate (vco).
+* The damping k = I_EQ/I_LQ is 1.62 instead of 1.43. The arrays' nodes each
+  carry about 29 nA a unit and add a lag of a few tens of nanoseconds that
+  does not scale with the code. A larger k takes it up, so Q is near 0.7 at
+  code 12 and peaking stays under 1 dB at code 31.

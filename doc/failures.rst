@@ -105,3 +105,46 @@ limit of 100 (itl4, kept in the configuration) changed none of the failing
 runs. Holding the replica stacks' inner nodes to vss in hold was also tried;
 it made the fast_hot start-up run stop at the pd edge, so it was taken out.
 The sweep is a make target until every run completes; it is not a CI row.
+
+12 Peaking from the lag of the x replica
+========================================
+
+With the junction arrays in place and INT2's level shift moved onto a
+replica of x, the ac bench at tt read 574 kHz at code 12 with 1.1 dB of
+peaking, and 3.4 dB at code 31. The first replica took the follower's
+collector current (a copy of x) through the follower cascode and a PMOS
+mirror of 72 um2 devices into a diode array of 288. Every node of that chain
+is an array at about 29 nA a unit, whose pole lies at a few MHz, and the
+chain lagged V(x) by about 13 degrees at 1.2 MHz. The lag does not scale with
+the code, so it raised Q most at code 31. A lighter mirror (w 6 um, l 2 um)
+left 2.3 dB. The replica is now a second readout of 64 units with its own
+cascode and a 4 um by 2 um PMOS mirror into a diode array of 64, and the
+damping k = I_EQ/I_LQ was raised from 1.43 to 1.62 to take up the remaining
+lag. The ac bench then read 490 kHz at code 12 with 0.08 dB of peaking and
+0.51 dB at code 31 (tt, schematic).
+
+13 Second readout without a cascode
+===================================
+
+The first form of the second readout had its collector on the PMOS mirror
+diode, about 2.3 V above its grounded emitter. DC gain at code 4 rose to
++1.67 dB, because the device ran past its rated VCE and its base current
+into x changed. An sg13_hv_nmos cascode on the output cascode gate (vco) now
+holds its VCE like that of the output transistors.
+
+14 Operating point of the arrays takes 90 s
+===========================================
+
+With about 5,600 npn13G2 instances each operating point took about 90 s.
+The direct Newton solve never converges, because the level-shifter latches
+are bistable, and ngspice spent 500 iterations on it before gmin stepping.
+The start values now match a code 12 operating point of the arrays, and the
+option noopiter sends every run straight to gmin stepping, which takes about
+35 s.
+
+15 Looser tolerance stops the testmode run
+==========================================
+
+A testmode run with reltol=1e-3 took half the time points of one with
+reltol=1e-4, but stopped at 10.2 us with a time step too small in the
+cascode bias stack of the bias block. The run keeps reltol=1e-4.

@@ -9,7 +9,7 @@ LIBERTY  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_ty
 CELLS    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 NETLIST  := $(BUILD)/logic/virbiq_testctl.spice
 
-.PHONY: all logic test ac vce clean
+.PHONY: all logic layout core-png test ac vce clean
 
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -22,8 +22,32 @@ $(NETLIST): logic/virbiq_testctl.sv logic/synth.tcl
 	SOURCE=logic/virbiq_testctl.sv LIBERTY=$(LIBERTY) CELLS=$(CELLS) NETLIST=$@ \
 		yosys -q -l $(BUILD)/logic/synth.log -c logic/synth.tcl
 
+# -----------------------------------------------------------------------------
+# Integrator core layout
+# -----------------------------------------------------------------------------
+
+KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -t
+CORE     := $(BUILD)/layout/virbiq_int1.gds $(BUILD)/layout/virbiq_int2.gds
+CORE_SCH := $(BUILD)/layout/virbiq_int1.spice $(BUILD)/layout/virbiq_int2.spice
+
+layout: $(CORE) $(CORE_SCH)
+
+$(CORE) &: layout/virbiq_core.py
+	mkdir -p $(BUILD)/layout
+	$(KLAYOUT) -rd out=$(BUILD)/layout -r layout/virbiq_core.py
+
+# LVS refuses the kit's ideal wire loads, which the extraction replaces.
+$(BUILD)/layout/%.spice: spice/%.spice
+	mkdir -p $(@D)
+	grep -vi 'cparasitic' $< > $@
+
+core-png: doc/virbiq_core.png
+
+doc/virbiq_core.png: layout/core_png.py $(CORE)
+	$(KLAYOUT) -rd int1=$(BUILD)/layout/virbiq_int1.gds -rd int2=$(BUILD)/layout/virbiq_int2.gds -rd png=$@ -r layout/core_png.py
+
 # Project tests, then every configuration signed off whole
-test: logic
+test: logic layout
 	python3 -m pytest -q tests
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending

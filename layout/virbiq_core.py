@@ -76,16 +76,13 @@ class Core:
     # -------------------------------------------------------------------------
 
     def array(self, x0, y0, rows, half_columns):
-        """rows: (collector, base, emitter) per row, bottom up. A dummy row
-        lies above and below, and the rows meet vertical Metal3 buses in a
-        channel down the middle."""
+        """rows: (collector, base, emitter) per row, bottom up. The rows meet
+        vertical Metal3 buses in a channel down the middle."""
         nets = []
         for row in rows:
             for net in row:
                 if net not in nets:
                     nets.append(net)
-        if "vss" not in nets:
-            nets.append("vss")
         channel = len(nets) * BUS_PITCH + 2.0
         left = [x0 + column * PITCH_X for column in range(half_columns)]
         right_start = left[-1] + 3.35 + channel + 3.35
@@ -93,22 +90,11 @@ class Core:
         columns = left + right
         channel_left = left[-1] + 3.35
         bus_x = {net: channel_left + 1.0 + BUS_PITCH * (k + 0.5) for k, net in enumerate(nets)}
-        all_rows = [None] + list(rows) + [None]
-        ys = [y0 + k * PITCH_Y for k in range(len(all_rows))]
+        ys = [y0 + k * PITCH_Y for k in range(len(rows))]
 
-        for row, y in zip(all_rows, ys):
+        for (collector, base, emitter), y in zip(rows, ys):
             for x in columns:
                 self.place(self.npn, x, y)
-                if row is None:
-                    self.dummy(x, y)
-
-        # dummy rows to vss
-        for y in (ys[0], ys[-1]):
-            self.box("Metal2", columns[0] - 0.925, y - 0.785, columns[-1] + 0.925, y + 0.77)
-            self.stack("Metal2", "Metal3", bus_x["vss"], y)
-
-        # active rows
-        for (collector, base, emitter), y in zip(rows, ys[1:-1]):
             start, end = columns[0] - 0.975, columns[-1] + 0.975
             self.box("Metal1", start, y + 1.01, end, y + 1.25)
             self.box("Metal1", start, y - 1.26, end, y - 1.02)
@@ -118,15 +104,9 @@ class Core:
                 self.box("Metal2", bus_x[net] - 0.4, y + level - 0.1, bus_x[net] + 0.4, y + level + 0.1)
             self.stack("Metal2", "Metal3", bus_x[emitter], y)
 
-        bottom = ys[0] - 0.6
         for net, x in bus_x.items():
-            self.bus(net, x, bottom)
+            self.bus(net, x, ys[0] - 1.5)
         return columns[-1] + 3.35
-
-    def dummy(self, x, y):
-        """Collector, base and emitter of a dummy tied together."""
-        self.box("Metal1", x - 0.9, y - 1.26, x - 0.6, y + 1.25)
-        self.box("Via1", x - 0.845, y - 0.095, x - 0.655, y + 0.095)
 
     def bus(self, net, x, bottom):
         self.trunks.setdefault(net, []).append(("Metal3", x, bottom))

@@ -3,7 +3,6 @@
 # =============================================================================
 
 import os
-import sys
 
 import pya
 
@@ -30,17 +29,26 @@ BUS_PITCH     = 1.8
 TRUNK_WIDTH   = 1.2
 TRUNK_PITCH   = 2.4
 BLOCK_GAP     = 12.0
-MIM_PITCH     = 74.0
+MIM_GAP       = 4.0
 
 PDK = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2"
 OUT = globals().get("out", "build/layout") + "/"
 
 LAYERS = {
-    "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
-    "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0),
-    "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
-    "TopMetal1": (126, 0), "NWell": (31, 0), "Metal4.text": (50, 25),
+    "GatPoly":     (5, 0),
+    "NWell":       (31, 0),
+    "Metal1":      (8, 0),
+    "Metal2":      (10, 0),
+    "Metal3":      (30, 0),
+    "Metal4":      (50, 0),
+    "Metal4.text": (50, 25),
+    "Metal5":      (67, 0),
+    "TopMetal1":   (126, 0),
 }
+
+
+def microns(value):
+    return float(value.rstrip("u"))
 
 
 class Core:
@@ -52,7 +60,6 @@ class Core:
         self.npn = layout.cell("npn13G2")
         self.stacks = {}
         self.trunks = {}
-        self.taps = []
 
     def box(self, layer, left, bottom, right, top):
         index = self.layout.layer(*LAYERS[layer])
@@ -118,8 +125,8 @@ class Core:
     def nmos(self, x, y, drain, gate, source):
         device = self.pcell("nmosHV", {"w": CASCODE_W, "l": CASCODE_L, "ng": "1"})
         self.place(device, x, y)
-        width = float(CASCODE_W[:-1])
-        length = float(CASCODE_L[:-1])
+        width = microns(CASCODE_W)
+        length = microns(CASCODE_L)
         gate_x = x + 0.34 + length / 2
         self.box("GatPoly", x + 0.34, y - 0.9, x + 0.34 + length, y - 0.18)
         self.stack("GatPoly", "Metal1", gate_x, y - 0.7)
@@ -143,8 +150,8 @@ class Core:
     def pmos(self, x, y, drain, gate, source):
         device = self.pcell("pmosHV", {"w": MIRROR_W, "l": MIRROR_L, "ng": str(MIRROR_NG)})
         self.place(device, x, y)
-        finger = float(MIRROR_W[:-1]) / MIRROR_NG
-        length = float(MIRROR_L[:-1])
+        finger = microns(MIRROR_W) / MIRROR_NG
+        length = microns(MIRROR_L)
         step = length + 0.38
         strips = [x + 0.15 + k * step for k in range(MIRROR_NG + 1)]
         for k in range(MIRROR_NG):
@@ -162,6 +169,7 @@ class Core:
             self.stack("Metal1", "Metal3", strip, y + finger / 2)
             self.box("Metal2", strip - 0.145, y + finger / 2 - 0.4, strip + 0.145, y + finger / 2 + 0.4)
             self.bus(net, strip, y + finger / 2 - 0.2)
+
         # well tie beside the last strip
         tie_x = strips[-1] + 1.4
         tap = self.pcell("ntap1", {"w": "1u", "l": "1u"})
@@ -178,23 +186,25 @@ class Core:
 
     def capacitors(self, x0, y0, state):
         unit = self.pcell("cmim", {"w": MIM_W, "l": MIM_L})
-        size = float(MIM_W[:-1])
+        width, length = microns(MIM_W), microns(MIM_L)
+        step_x, step_y = width + MIM_GAP, length + MIM_GAP
         for column in range(2):
             for row in range(2):
-                self.place(unit, x0 + column * MIM_PITCH, y0 + row * MIM_PITCH)
-        far = x0 + MIM_PITCH + size
-        top = y0 + MIM_PITCH + size
+                self.place(unit, x0 + column * step_x, y0 + row * step_y)
+        far = x0 + step_x + width
+        top = y0 + step_y + length
 
         # plates joined across the gaps
-        self.box("Metal5", x0 + size, y0 + 10, x0 + MIM_PITCH, top - 10)
-        self.box("Metal5", x0 + 10, y0 + size, far - 10, y0 + MIM_PITCH)
+        self.box("Metal5", x0 + width, y0 + 10, x0 + step_x, top - 10)
+        self.box("Metal5", x0 + 10, y0 + length, far - 10, y0 + step_y)
         for k in range(2):
-            middle = k * MIM_PITCH + size / 2
-            self.box("TopMetal1", x0 + 10, y0 + middle - 5, far - 10, y0 + middle + 5)
-            self.box("TopMetal1", x0 + middle - 5, y0 + 10, x0 + middle + 5, top - 10)
+            middle_y = k * step_y + length / 2
+            middle_x = k * step_x + width / 2
+            self.box("TopMetal1", x0 + 10, y0 + middle_y - 5, far - 10, y0 + middle_y + 5)
+            self.box("TopMetal1", x0 + middle_x - 5, y0 + 10, x0 + middle_x + 5, top - 10)
 
         # straps up to the trunks
-        self.trunks.setdefault(state, []).append(("TopMetal1", x0 + size / 2, top - 10))
+        self.trunks.setdefault(state, []).append(("TopMetal1", x0 + width / 2, top - 10))
         self.trunks.setdefault("vss", []).append(("Metal5", far - 5, top))
         return far + BLOCK_GAP
 
@@ -290,8 +300,8 @@ def int2(layout):
                                                ("vdd", "vct", "csp"), ("vdd", "vct", "csn"))):
         core.nmos(x + 4.0 + k * 8.0, 10.0, drain, gate, source)
     x += 36.0
-    for drain in ("fcp", "xrp", "fcn", "xrn"):
-        x = core.pmos(x, 10.0, drain, "fc" + drain[-1], "vdd")
+    for drain, gate in (("fcp", "fcp"), ("xrp", "fcp"), ("fcn", "fcn"), ("xrn", "fcn")):
+        x = core.pmos(x, 10.0, drain, gate, "vdd")
     x += BLOCK_GAP
     x = core.capacitors(x, 0.0, "yp")
     x = core.capacitors(x, 0.0, "yn")

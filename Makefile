@@ -9,11 +9,11 @@ LIBERTY  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_ty
 CELLS    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 NETLIST  := $(BUILD)/logic/virbiq_testctl.spice
 
-.PHONY: all logic test ac vce crossings clean
+.PHONY: all logic layout core-png test ac vce crossings clean
 
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-all: logic
+all: logic layout
 
 logic: $(NETLIST)
 
@@ -22,8 +22,26 @@ $(NETLIST): logic/virbiq_testctl.sv logic/synth.tcl
 	SOURCE=logic/virbiq_testctl.sv LIBERTY=$(LIBERTY) CELLS=$(CELLS) NETLIST=$@ \
 		yosys -q -l $(BUILD)/logic/synth.log -c logic/synth.tcl
 
+# -----------------------------------------------------------------------------
+# Integrator core layout
+# -----------------------------------------------------------------------------
+
+KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -t
+CORE     := $(BUILD)/layout/virbiq_int1.gds $(BUILD)/layout/virbiq_int2.gds
+
+layout: $(CORE)
+
+$(CORE) &: layout/virbiq_core.py
+	mkdir -p $(BUILD)/layout
+	$(KLAYOUT) -rd out=$(BUILD)/layout -r layout/virbiq_core.py
+
+core-png: doc/virbiq_core.png
+
+doc/virbiq_core.png: layout/core_png.py $(CORE)
+	$(KLAYOUT) -rd int1=$(BUILD)/layout/virbiq_int1.gds -rd int2=$(BUILD)/layout/virbiq_int2.gds -rd png=$@ -r layout/core_png.py
+
 # Project tests, then every configuration signed off whole
-test: logic
+test: logic layout
 	python3 -m pytest -q tests
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
@@ -33,17 +51,17 @@ test: logic
 	done
 
 # Main job: the whole filter's response at the typical corner
-ac: logic
+ac: logic layout
 	signoff sim signoff/virbiq.toml ac --corner tt
 
 # VCE sweep of the cascoded HBTs at every corner, recorded in the design
 # review log
-vce: logic
+vce: logic layout
 	signoff sim signoff/virbiq.toml vce --at code=0,1,4,31
 
 # Corner crossings outside CI: the shortest benches at the corners that the
 # ranges allow beyond the three of the sign-off, recorded in the review log
-crossings: logic
+crossings: logic layout
 	for corner in fast_hot_low passive_slow passive_fast; do \
 		signoff sim crossings/virbiq_crossings.toml ac --corner $$corner || exit 1; \
 	done

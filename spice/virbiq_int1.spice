@@ -70,10 +70,10 @@ xsnkp_9  xp    kp    vss   vss   virbiq_q32
 xmcfp    vdd   vct   cfp   vss   sg13_hv_nmos  w=2u l=1u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u   $ gated by the tuning replica, so it wakes with the DAC
 
 * p half, state capacitor
-xc1p     xp    vss   cap_cmim  w=70u l=70u          $ 7.35 pF unit, with 2.9 pF of array junctions 32 pF at tt
-xc2p     xp    vss   cap_cmim  w=70u l=70u
-xc3p     xp    vss   cap_cmim  w=70u l=70u
-xc4p     xp    vss   cap_cmim  w=70u l=70u
+xc1p     xp    vss   cap_cmim  w=71u l=71u          $ 7.56 pF unit; with 2.9 pF of arrays and 1.15 pF of wiring 34.3 pF
+xc2p     xp    vss   cap_cmim  w=71u l=71u
+xc3p     xp    vss   cap_cmim  w=71u l=71u
+xc4p     xp    vss   cap_cmim  w=71u l=71u
 
 * n half, source
 xlsun_1  gun   gun   inn   vss   virbiq_q32   $ level shift of u by VBE(I), 288 units like every loop junction
@@ -136,19 +136,9 @@ xsnkn_9  xn    kn    vss   vss   virbiq_q32
 xmcfn    vdd   vct   cfn   vss   sg13_hv_nmos  w=2u l=1u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u   $ gated by the tuning replica, so it wakes with the DAC
 
 * n half, state capacitor
-xc1n     xn    vss   cap_cmim  w=70u l=70u          $ 7.35 pF unit, with 2.9 pF of array junctions 32 pF at tt
-xc2n     xn    vss   cap_cmim  w=70u l=70u
-xc3n     xn    vss   cap_cmim  w=70u l=70u
-xc4n     xn    vss   cap_cmim  w=70u l=70u
-
-* wire loads
-xwxp     xp    vss   cparasitic  c=100f     $ state node across the arrays and capacitor block
-xwxn     xn    vss   cparasitic  c=100f
-xwkp     kp    vss   cparasitic  c=60f      $ spans the readout and follower arrays
-xwkn     kn    vss   cparasitic  c=60f
-xwgup    gup   vss   cparasitic  c=60f      $ from the unit sources, across two arrays
-xwgun    gun   vss   cparasitic  c=60f
-xwgyp    gyp   vss   cparasitic  c=60f
-xwgyn    gyn   vss   cparasitic  c=60f
+xc1n     xn    vss   cap_cmim  w=71u l=71u          $ 7.56 pF unit; with 2.9 pF of arrays and 1.15 pF of wiring 34.3 pF
+xc2n     xn    vss   cap_cmim  w=71u l=71u
+xc3n     xn    vss   cap_cmim  w=71u l=71u
+xc4n     xn    vss   cap_cmim  w=71u l=71u
 
 .ends virbiq_int1

@@ -24,10 +24,10 @@ xsrcp_2  csp   gxp   yp    vss   virbiq_q32
 xmcsp    vdd   vct   csp   vss   sg13_hv_nmos  w=2u l=1u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u   $ tuning cascode, holds VCE near one VBE
 
 * p half, state capacitor
-xc1p     yp    vss   cap_cmim  w=70u l=70u          $ 7.35 pF unit, with the arrays 32 pF at tt
-xc2p     yp    vss   cap_cmim  w=70u l=70u
-xc3p     yp    vss   cap_cmim  w=70u l=70u
-xc4p     yp    vss   cap_cmim  w=70u l=70u
+xc1p     yp    vss   cap_cmim  w=72u l=72u          $ 7.78 pF unit; with the arrays and 0.7 pF of wiring 34.2 pF, as x
+xc2p     yp    vss   cap_cmim  w=72u l=72u
+xc3p     yp    vss   cap_cmim  w=72u l=72u
+xc4p     yp    vss   cap_cmim  w=72u l=72u
 
 * n half, replica of x
 xrdrn_1  crn   xn    vss   vss   virbiq_q32   $ second readout, 64 units carry x 64/288
@@ -46,17 +46,9 @@ xsrcn_2  csn   gxn   yn    vss   virbiq_q32
 xmcsn    vdd   vct   csn   vss   sg13_hv_nmos  w=2u l=1u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u   $ tuning cascode, holds VCE near one VBE
 
 * n half, state capacitor
-xc1n     yn    vss   cap_cmim  w=70u l=70u          $ 7.35 pF unit, with the arrays 32 pF at tt
-xc2n     yn    vss   cap_cmim  w=70u l=70u
-xc3n     yn    vss   cap_cmim  w=70u l=70u
-xc4n     yn    vss   cap_cmim  w=70u l=70u
-
-* wire loads
-xwyp     yp    vss   cparasitic  c=100f     $ state node across the arrays and capacitor block
-xwyn     yn    vss   cparasitic  c=100f
-xwgxp    gxp   vss   cparasitic  c=20f      $ local
-xwgxn    gxn   vss   cparasitic  c=20f
-xwxrp    xrp   vss   cparasitic  c=20f      $ local
-xwxrn    xrn   vss   cparasitic  c=20f
+xc1n     yn    vss   cap_cmim  w=72u l=72u          $ 7.78 pF unit; with the arrays and 0.7 pF of wiring 34.2 pF, as x
+xc2n     yn    vss   cap_cmim  w=72u l=72u
+xc3n     yn    vss   cap_cmim  w=72u l=72u
+xc4n     yn    vss   cap_cmim  w=72u l=72u
 
 .ends virbiq_int2

@@ -9,7 +9,7 @@ LIBERTY  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_ty
 CELLS    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 NETLIST  := $(BUILD)/logic/virbiq_testctl.spice
 
-.PHONY: all logic test ac vce clean
+.PHONY: all logic test ac vce sens clean
 
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -40,6 +40,10 @@ ac: logic
 # review log
 vce: logic
 	signoff sim signoff/virbiq.toml vce --at code=0,1,4,31
+
+# Offset sensitivity at tt with mismatch off, one perturbation a run
+sens: logic
+	python3 sens/sens.py --jobs $(or $(JOBS),2)
 
 clean:
 	rm -rf $(BUILD)

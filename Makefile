@@ -9,7 +9,7 @@ LIBERTY  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_ty
 CELLS    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 NETLIST  := $(BUILD)/logic/virbiq_testctl.spice
 
-.PHONY: all logic layout core-png test ac vce crossings clean
+.PHONY: all logic layout core-png test ac vce crossings sens clean
 
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -65,6 +65,10 @@ crossings: logic layout
 	for corner in fast_hot_low passive_slow passive_fast; do \
 		signoff sim crossings/virbiq_crossings.toml ac --corner $$corner || exit 1; \
 	done
+
+# Offset sensitivity at tt with mismatch off, one perturbation a run
+sens: logic
+	python3 sens/sens.py --jobs $(or $(JOBS),2)
 
 clean:
 	rm -rf $(BUILD)

@@ -1,25 +1,24 @@
-virbiq vce: worst VCE of the cascoded HBTs through power-up, code and pd steps
-
-* vdd, vddd and the code pins ramp up in 10 us with pd low and the code
-* under test set, the code drops to 0 at 30 us and returns at 45 us, pd is
-* high from 60 us to 80 us, then released.
+virbiq vce: worst VCE of every npn13G2 through power-up, code 0 and pd
 
 .param code=31 vdd=3.3 vddd=1.2
 .include harness.inc
 
-* ramped supplies
+* Supplies and code pins ramp together in 10 us with pd low. The code steps
+* to 0 at 35 us and back at 45 us, pd is high from 60 us to 75 us.
+.param bit4={vddd*(floor(code/16)-2*floor(code/32))}
+.param bit3={vddd*(floor(code/8)-2*floor(code/16))}
+.param bit2={vddd*(floor(code/4)-2*floor(code/8))}
+.param bit1={vddd*(floor(code/2)-2*floor(code/4))}
+.param bit0={vddd*(code-2*floor(code/2))}
+
 vdd    vdd   0     pwl(0 0 10u {vdd})
 vddd   vddd  0     pwl(0 0 10u {vddd})
-
-* code under test, code 0 from 30 us to 45 us
-vc4    c4s   0     pwl(0 0 10u {vddd*(floor(code/16)-2*floor(code/32))} 30u {vddd*(floor(code/16)-2*floor(code/32))} 30.1u 0 45u 0 45.1u {vddd*(floor(code/16)-2*floor(code/32))})
-vc3    c3s   0     pwl(0 0 10u {vddd*(floor(code/8)-2*floor(code/16))} 30u {vddd*(floor(code/8)-2*floor(code/16))} 30.1u 0 45u 0 45.1u {vddd*(floor(code/8)-2*floor(code/16))})
-vc2    c2s   0     pwl(0 0 10u {vddd*(floor(code/4)-2*floor(code/8))} 30u {vddd*(floor(code/4)-2*floor(code/8))} 30.1u 0 45u 0 45.1u {vddd*(floor(code/4)-2*floor(code/8))})
-vc1    c1s   0     pwl(0 0 10u {vddd*(floor(code/2)-2*floor(code/4))} 30u {vddd*(floor(code/2)-2*floor(code/4))} 30.1u 0 45u 0 45.1u {vddd*(floor(code/2)-2*floor(code/4))})
-vc0    c0s   0     pwl(0 0 10u {vddd*(code-2*floor(code/2))} 30u {vddd*(code-2*floor(code/2))} 30.1u 0 45u 0 45.1u {vddd*(code-2*floor(code/2))})
-
-* pd pulse, clock static, inputs idle
-vpd    pds   0     pwl(0 0 60u 0 60.1u {vddd} 80u {vddd} 80.1u 0)
+vc4    c4s   0     pwl(0 0 10u {bit4} 35u {bit4} 35.1u 0 45u 0 45.1u {bit4})
+vc3    c3s   0     pwl(0 0 10u {bit3} 35u {bit3} 35.1u 0 45u 0 45.1u {bit3})
+vc2    c2s   0     pwl(0 0 10u {bit2} 35u {bit2} 35.1u 0 45u 0 45.1u {bit2})
+vc1    c1s   0     pwl(0 0 10u {bit1} 35u {bit1} 35.1u 0 45u 0 45.1u {bit1})
+vc0    c0s   0     pwl(0 0 10u {bit0} 35u {bit0} 35.1u 0 45u 0 45.1u {bit0})
+vpd    pds   0     pwl(0 0 60u 0 60.1u {vddd} 75u {vddd} 75.1u 0)
 vte    tes   0     0
 vclk   clks  0     0
 iip    0     inp   0
@@ -27,20 +26,66 @@ iin    0     inn   0
 
 .control
 set num_threads=1
-tran 10n 140u 0 10n
-let v1 = v(xdut.xint1.csp) - v(xdut.xp)
-let v2 = v(xdut.xint1.csn) - v(xdut.xn)
-let v3 = v(xdut.xint1.cfp) - v(xdut.xint1.kp)
-let v4 = v(xdut.xint1.cfn) - v(xdut.xint1.kn)
-let v5 = v(xdut.xint2.csp) - v(xdut.yp)
-let v6 = v(xdut.xint2.csn) - v(xdut.yn)
-let v7 = v(xdut.xqfb.clq) - v(xdut.qb)
-let v8 = v(xdut.xout.cop)
-let v9 = v(xdut.xout.con)
-let vmax = v1
-foreach k v2 v3 v4 v5 v6 v7 v8 v9
-  let vmax = (vmax ge $k)*vmax + (vmax lt $k)*$k
+
+* collector and emitter nodes of every npn13G2 array and single device
+save v(xdut.xbias.co1) v(xdut.xbias.ct2) v(xdut.xbias.ct1) v(xdut.xbias.vpre) v(xdut.xbias.det)
+save v(inp) v(inn) v(xdut.gup) v(xdut.gun) v(xdut.xint1.csp) v(xdut.xint1.csn)
+save v(xdut.xp) v(xdut.xn) v(xdut.gyp) v(xdut.gyn) v(xdut.yp) v(xdut.yn)
+save v(xdut.xint1.cfp) v(xdut.xint1.cfn) v(xdut.xint1.kp) v(xdut.xint1.kn)
+save v(xdut.xint2.crp) v(xdut.xint2.crn) v(xdut.xrp) v(xdut.xrn) v(xdut.gxp) v(xdut.gxn)
+save v(xdut.xint2.csp) v(xdut.xint2.csn)
+save v(xdut.qa) v(xdut.qb) v(xdut.qc) v(xdut.xqfb.clq) v(xdut.xout.cop) v(xdut.xout.con)
+save v(xdut.holdh)
+
+tran 60n 105u 0 60n
+
+* VCE of each distinct collector and emitter pair
+let vce_qco   = v(xdut.xbias.co1)
+let vce_qt2   = v(xdut.xbias.ct2) - v(xdut.xbias.ct1)
+let vce_qt1   = v(xdut.xbias.ct1)
+let vce_pre   = v(xdut.xbias.vpre)
+let vce_det   = v(xdut.xbias.det)
+let vce_logp  = v(inp)
+let vce_logn  = v(inn)
+let vce_lsup  = v(xdut.gup) - v(inp)
+let vce_lsun  = v(xdut.gun) - v(inn)
+let vce_src1p = v(xdut.xint1.csp) - v(xdut.xp)
+let vce_src1n = v(xdut.xint1.csn) - v(xdut.xn)
+let vce_lsyp  = v(xdut.gyp) - v(xdut.yp)
+let vce_lsyn  = v(xdut.gyn) - v(xdut.yn)
+let vce_folp  = v(xdut.xint1.cfp) - v(xdut.xint1.kp)
+let vce_foln  = v(xdut.xint1.cfn) - v(xdut.xint1.kn)
+let vce_rdxp  = v(xdut.xint1.kp)
+let vce_rdxn  = v(xdut.xint1.kn)
+let vce_snkp  = v(xdut.xp)
+let vce_snkn  = v(xdut.xn)
+let vce_rdrp  = v(xdut.xint2.crp)
+let vce_rdrn  = v(xdut.xint2.crn)
+let vce_repp  = v(xdut.xrp)
+let vce_repn  = v(xdut.xrn)
+let vce_lsxp  = v(xdut.gxp) - v(xdut.xrp)
+let vce_lsxn  = v(xdut.gxn) - v(xdut.xrn)
+let vce_src2p = v(xdut.xint2.csp) - v(xdut.yp)
+let vce_src2n = v(xdut.xint2.csn) - v(xdut.yn)
+let vce_eq    = v(xdut.qa)
+let vce_tun   = v(xdut.qc) - v(xdut.qa)
+let vce_lq    = v(xdut.xqfb.clq) - v(xdut.qb)
+let vce_dmp   = v(xdut.yp)
+let vce_dmn   = v(xdut.yn)
+let vce_outp  = v(xdut.xout.cop)
+let vce_outn  = v(xdut.xout.con)
+
+* worst of all pairs
+let vce_max_v = 0
+let worst_at = 0
+foreach pair vce_qco vce_qt2 vce_qt1 vce_pre vce_det vce_logp vce_logn vce_lsup vce_lsun vce_src1p vce_src1n vce_lsyp vce_lsyn vce_folp vce_foln vce_rdxp vce_rdxn vce_snkp vce_snkn vce_rdrp vce_rdrn vce_repp vce_repn vce_lsxp vce_lsxn vce_src2p vce_src2n vce_eq vce_tun vce_lq vce_dmp vce_dmn vce_outp vce_outn
+  let peak = vecmax($pair)
+  if peak > vce_max_v
+    let vce_max_v = peak
+    set worst = $pair
+  end
 end
-meas tran vce_max_v max vmax
+echo "worst pair $worst"
+print vce_max_v
 .endc
 .end

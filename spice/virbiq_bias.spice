@@ -67,12 +67,11 @@ XTN  inn   sqh   t_s   vdd sg13_hv_pmos w=1u  l=0.5u ng=1 as=0.34p ad=0.34p ps=2
 
 * Low Vov leaves headroom for the replica stacks at slow_cold.
 XPA  pa    pa     vdd   vdd sg13_hv_pmos w=6u  l=5u   ng=3  as=1.44p ad=1.44p ps=9.44u  pd=9.44u   ; 1 uA, Vov near 0.25 V
-XPFO vco   pa     vdd   vdd sg13_hv_pmos w=30u l=5u   ng=15 as=6p    ad=6p    ps=38u    pd=38u     ; 5 uA
+XPFO vcs   pa     vdd   vdd sg13_hv_pmos w=30u l=5u   ng=15 as=6p    ad=6p    ps=38u    pd=38u     ; 5 uA
 
-* Keep-alive currents hold the junctions of the cascode stacks and the QFB
+* Keep-alive currents hold the junctions of the vct stack and the QFB
 * tuning node on in hold. Left without current there, those nodes stopped
 * the transient with a time step too small at the step into hold or out of it.
-XPKO co1   pa     vdd   vdd sg13_hv_pmos w=0.3u l=5u  ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; 50 nA, 1 % of the vco stack
 XPKT ct2   pa     vdd   vdd sg13_hv_pmos w=0.3u l=5u  ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; 50 nA, a quarter of I at code 1
 XPKQ kq_c  pa     vdd   vdd sg13_hv_pmos w=0.3u l=5u  ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; 50 nA
 XSKQ qc    holdhb kq_c  vdd sg13_hv_pmos w=1u   l=0.5u ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u   ; in hold only, so k is untouched
@@ -85,10 +84,14 @@ XPFP vpre  pa     vdd   vdd sg13_hv_pmos w=36u l=5u   ng=18 as=7.44p ad=6.84p ps
 
 
 * vco
-XNCO vco vco co2 vss sg13_hv_nmos w=2u   l=1u    ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; same as core cascode
+* The stack keeps its current in hold and only the switch to vco opens.
+* A stack that lost its current at each step into hold stopped the
+* transient with a time step too small at fast_hot.
+XNCO vcs vcs co2 vss sg13_hv_nmos w=2u   l=1u    ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; same as core cascode
+XSCO vco holdh vcs vdd sg13_hv_pmos w=1u l=0.5u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; carries no current, VSG near 2 V
 XRCO co2 co1 vss     rppd         w=0.5u l=25.5u b=4                                       ; 67 kOhm, 0.33 V at 5 uA
 XQCO co1 co1 vss vss npn13G2      Nx=1   selft=0
-XCCO vco vss         cap_cmim     w=26u  l=26u                                             ; 1 pF, vco rises at 5 V/us after hold
+XCCO vco vss         cap_cmim     w=26u  l=26u                                             ; 1 pF, softens the edges of vco
 
 * vct
 XNCT irep irep  ct2 vss sg13_hv_nmos w=2u   l=1u    ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; same as core cascode
@@ -132,18 +135,18 @@ XSYN  yn   holdh vpre vss sg13_hv_nmos w=1u l=1u    ng=1 as=0.34p ad=0.34p ps=2.
 * hold asserted and the cascode gates at vss. ready rises once the replica
 * carries more than a quarter of X again, that is with every node within
 * about 36 mV of its level.
-xdet  det   vpre  vss   vss  virbiq_q32                                                                         ; 32 of the replica's 288, 0.67 uA at level
+xdet  det   vpre  vss   vss  virbiq_q32                                                                  ; 32 of the replica's 288, 0.67 uA at level
 XNDC  detd  gn    det   vss  sg13_hv_nmos w=4u   l=1u  ng=2 as=1.04p ad=0.84p ps=6.68u  pd=5.08u   ; gate at gn keeps the detector's VCE near 0.3 V
 XPDD  detd  detd  vdd   vdd  sg13_hv_pmos w=2u   l=4u  ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u
 XPDM  rdy   detd  vdd   vdd  sg13_hv_pmos w=2u   l=4u  ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u   ; 1:1
-XNRS  rdy   gn    vss   vss  sg13_hv_nmos w=0.4u l=10u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; W/L 1/60 of the diode, 0.17 uA
+XNRS  rdy   gn    vss   vss  sg13_hv_nmos w=0.4u l=10u ng=1 as=0.14p ad=0.14p ps=1.48u  pd=1.48u   ; W/L 1/60 of the diode, 0.17 uA
 XNRP  rdy   pdh   vss   vss  sg13_hv_nmos w=1u   l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; no floating gate in power-down
 
 * ready buffer
 XRIN  rdyb  rdy   vss   vss  sg13_hv_nmos w=0.5u l=1u  ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; slow input, so a long gate
 XRIP  rdyb  rdy   vdd   vdd  sg13_hv_pmos w=0.5u l=1u  ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XRON  ready rdyb  vss   vss  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XROP  ready rdyb  vdd   vdd  sg13_hv_pmos w=1u   l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XROP  ready rdyb  vdd   vdd  sg13_hv_pmos w=1u   l=0.4u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 
 * ----------------------------------------------------------------------------
@@ -167,6 +170,7 @@ XWGN  gn   vss cparasitic c=10f
 XWPRE vpre vss cparasitic c=15f  ; to four switches
 XWRDY rdy  vss cparasitic c=5f
 XWCO  vco  vss cparasitic c=10f
+XWCS  vcs  vss cparasitic c=5f
 XWCT  vct  vss cparasitic c=10f
 
 .ends virbiq_bias

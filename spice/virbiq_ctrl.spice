@@ -38,16 +38,17 @@ Xhold_p2     hold     ready    vdd     vdd  sg13_hv_pmos w=0.5u l=0.4u  ng=1 as=
 Xhold_inv_n  hold_inv hold     vss     vss  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u  $ drives one inverter
 Xhold_inv_p  hold_inv hold     vdd     vdd  sg13_hv_pmos w=1u   l=0.4u  ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 Xholdh_n     holdh    hold_inv vss     vss  sg13_hv_nmos w=0.3u l=4u    ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ weak, holdh falls in about 0.3 us
-Xholdh_p     holdh    hold_inv vdd     vdd  sg13_hv_pmos w=2u   l=0.4u  ng=1 as=0.68p  ad=0.68p  ps=4.68u pd=4.68u  $ matches the nmos edge
-Xholdhb_n    holdhb   hold     vss     vss  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u  $ 50 fF in about 1 ns
-Xholdhb_p    holdhb   hold     vdd     vdd  sg13_hv_pmos w=2u   l=0.4u  ng=1 as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
+Xholdh_p     holdh    hold_inv vdd     vdd  sg13_hv_pmos w=1u   l=4u    ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u  $ weak, holdh rises in about 0.3 us
+Xholdhb_n    holdhb   hold     vss     vss  sg13_hv_nmos w=0.3u l=4u    ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ weak, like holdh
+Xholdhb_p    holdhb   hold     vdd     vdd  sg13_hv_pmos w=1u   l=4u    ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 Xwire_holdh  holdh    vss      cparasitic c=2f  $ wire estimate
 
-* Hold is asserted within nanoseconds but released over about 0.3 us, so
-* the cascode gates, the DAC and the precharge switches let go gradually.
-* Released within a nanosecond at power-up, the whole bias turned on in one
-* step and the transient stopped with a time step too small.
+* holdh moves over about 0.3 us each way, so the DAC, the cascode gates and
+* the precharge switches change state gradually. With nanosecond edges the
+* bias stacks' currents stepped at once and the transient stopped with a
+* time step too small at fast_hot.
 Xcap_holdh   holdh    vss      cap_cmim w=26u l=26u  $ 1 pF
+Xcap_holdhb  holdhb   vss      cap_cmim w=26u l=26u
 Xwire_holdhb holdhb   vss      cparasitic c=2f
 
 .ends virbiq_ctrl

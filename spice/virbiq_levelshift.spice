@@ -21,7 +21,9 @@ Xoutb_n   outb    q       vss   vss   sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.34p 
 Xoutb_p   outb    q       vdd   vdd   sg13_hv_pmos w=2u   l=0.4u  ng=1 as=0.68p  ad=0.68p  ps=4.68u pd=4.68u  $ matches the nmos edge
 
 * wire loads
-Xwire_out  out    vss     cparasitic c=2f  $ wire estimate
+Xwire_q    q      vss     cparasitic c=2f  $ wire estimate
+Xwire_qb   qb     vss     cparasitic c=2f
+Xwire_out  out    vss     cparasitic c=2f
 Xwire_outb outb   vss     cparasitic c=2f
 
 .ends virbiq_levelshift

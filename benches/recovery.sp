@@ -21,9 +21,9 @@ iin    0     inn   0
 .control
 set num_threads=1
 save i(vop) i(von)
-tran 20n 171u 0 100n
-meas tran pfinal avg i(vop) from=151u to=171u
-meas tran nfinal avg i(von) from=151u to=171u
+tran 20n 71u 0 100n
+meas tran pfinal avg i(vop) from=51u to=71u
+meas tran nfinal avg i(von) from=51u to=71u
 let perr = abs(i(vop)/pfinal - 1)
 let nerr = abs(i(von)/nfinal - 1)
 meas tran plast when perr=0.02 cross=last

@@ -37,7 +37,7 @@ save v(xdut.xint2.csp) v(xdut.xint2.csn)
 save v(xdut.qa) v(xdut.qb) v(xdut.qc) v(xdut.xqfb.clq) v(xdut.xout.cop) v(xdut.xout.con)
 save v(xdut.holdh)
 
-tran 60n 105u 0 60n
+tran 100n 105u 0 100n
 
 * VCE of each distinct collector and emitter pair
 let vce_qco   = v(xdut.xbias.co1)

@@ -136,42 +136,18 @@ they get the same reading.
 * QFB is a four-junction loop VBE(I_EQ) + VBE(I) = VBE(I_LQ) + VBE(k I) whose
   output transistors sink k I from each y node.
 
-4 VCE sweep results
-===================
+4 VCE of every npn13G2
+======================
 
-The following table gives the worst VCE of the cascoded HBTs from
-``make vce`` (schematic, bench vce) at each corner and code, run on the
-revision that carries this table. The run ramps
-the supply in 10 us with the code set and pd low, steps to code 0 at 30 us
-and back at 45 us, and pulses pd from 60 us to 80 us.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Code 0
-     - Code 1
-     - Code 4
-     - Code 31
-   * - tt
-     - 0.30 V
-     - 1.63 V
-     - 1.62 V
-     - 1.62 V
-   * - slow_cold
-     - 0.24 V
-     - 1.65 V
-     - 1.65 V
-     - 1.65 V
-   * - fast_hot
-     - 0.24 V
-     - stopped at 30.04 us, time step too small
-     - stopped at 30.04 us, time step too small
-     - stopped at 30.04 us, time step too small
-
-Every figure over 1.5 V is the output transistor during the supply ramp.
-In an earlier form of the bench, which ramped the supply at code 0, the worst
-figure at tt was 1.22 V at codes 0, 1, 4 and 31.
+The vce bench is now the project row vce_max, run in CI at every corner and
+at codes 0, 1, 4 and 31. It ramps the supplies in 10 us with the code set
+and pd low, steps to code 0 at 35 us and back at 45 us, and pulses pd from
+60 us to 75 us, and it reads VCE on every distinct collector and emitter
+pair, so every instance of each array is covered. Its figures are in the
+README's results table. The first cut's sweep (``make vce``), which read
+1.62 V at tt and 1.65 V at slow_cold on the output transistors during the
+supply ramp, is superseded: the power-on hold of the bias block keeps hold
+asserted until a detector at the precharge level sees every state node up.
 
 5 Findings on the first whole circuit
 =====================================
@@ -319,3 +295,105 @@ corners, and are recorded here for the same reading.
   carry about 29 nA a unit and add a lag of a few tens of nanoseconds that
   does not scale with the code. A larger k takes it up, so Q is near 0.7 at
   code 12 and peaking stays under 1 dB at code 31.
+
+8 Offset sensitivity
+====================
+
+The following table gives the change of the differential output for one
+perturbation at a time on the p half, from ``make sens`` (schematic, tt,
+mismatch off, run on the revision that merged the unit-source DAC, before
+the power-on hold). Junction rows put 1 mV in series with the base of the
+whole array; copy rows make one copy of I 1 % wider.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Perturbation
+     - Code 1 (nA)
+     - Code 12 (nA)
+   * - copy lsup, 1 % wider
+     - 50.0
+     - 80.6
+   * - copy lsyp, 1 % wider
+     - -36.9
+     - -54.8
+   * - copy lsxp, 1 % wider
+     - 12.7
+     - 2.2
+   * - sink snup, 1 % wider
+     - -1.7
+     - -24.2
+   * - sink snyp, 1 % wider
+     - -7.0
+     - -0.7
+   * - sink snxp, 1 % wider
+     - -1.2
+     - -1.3
+   * - LOG diode, 1 mV
+     - -180.4
+     - -212.6
+   * - INT1 u level shift, 1 mV
+     - -180.6
+     - -212.8
+   * - INT1 source, 1 mV
+     - 186.3
+     - 220.9
+   * - INT1 y level shift, 1 mV
+     - 154.2
+     - 217.9
+   * - INT1 follower, 1 mV
+     - -152.8
+     - -210.4
+   * - INT1 readout, 1 mV
+     - 141.8
+     - 217.0
+   * - INT1 sink, 1 mV
+     - -152.9
+     - -210.4
+   * - OUT transistor, 1 mV
+     - 202.8
+     - 222.4
+   * - INT2 x readout, 1 mV
+     - 39.6
+     - 3.5
+   * - INT2 x replica, 1 mV
+     - -46.7
+     - -4.3
+   * - INT2 level shift, 1 mV
+     - -46.7
+     - -4.3
+   * - INT2 source, 1 mV
+     - 44.3
+     - not run
+
+The copies qfbs, irep and qfbk are shared by both halves and moved the
+output by less than 0.1 nA. The QFB junction rows were not run in the time
+available. With the unit sigmas of the DAC (0.2 % for a copy unit, about
+1 % for a sink at code 1) the copies give about 100 nA at 3 sigma at
+code 12 and about 65 nA at code 1.
+
+9 Findings while drawing the core
+=================================
+
+Drawing the integrators raised one case that reaches beyond the core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - D1
+     - The kit's DRC deck recommends at most 4,000 npn13G2 emitters a chip
+       (npn13G2.bR). The two integrators hold 3,968 without dummies and
+       4,384 with a dummy row at each array edge, and the whole filter holds
+       about 5,600.
+     - serious
+     - The dummy rows are left out, so the core passes. The rule is a
+       recommendation of the kit for a whole chip, and the count follows
+       from the offset row, which needs 288 units on each of the sixteen
+       DC-path junctions. It stays open in signoff/pending.
+     - DRC of signoff/virbiq_core.toml; signoff/pending.

@@ -148,3 +148,94 @@ option noopiter sends every run straight to gmin stepping, which takes about
 A testmode run with reltol=1e-3 took half the time points of one with
 reltol=1e-4, but stopped at 10.2 us with a time step too small in the
 cascode bias stack of the bias block. The run keeps reltol=1e-4.
+
+16 Copies of I off in the first DAC-only run
+============================================
+
+A bench of the DAC alone read every copy at 0.39 to 0.90 of its ideal value.
+Its hold pin was wired to the name of a voltage source rather than a node,
+so the hold gates floated and drew idref current. The bench now drives the
+holdh node.
+
+17 Sinks 7 % to 22 % over the diode
+===================================
+
+The first sinks at u were 80 um by 10 um and the others 40 um by 5 um, at
+one W/L. The threshold voltage of sg13_hv_nmos depends on L, so the u sinks
+carried 7 % to 22 % more than the diode. The diode and every sink are now
+one 56 um by 7 um size, and agree within 1 %.
+
+18 Time step too small at the power-on release
+==============================================
+
+The first vce runs with the power-on hold stopped at 15.7 us at tt, first in
+the vct replica stack and then in the vco stack. Hold let go within a
+nanosecond, so the stacks' currents stepped at once. The stacks now keep
+their current in hold behind a switch, with 50 nA keep-alive currents on
+the vct stack and on the QFB node qc (the latter in hold only), and holdh
+and holdhb move over about 0.3 us.
+
+19 Time step too small on a code edge at fast_hot
+=================================================
+
+The recovery run at fast_hot stopped 3 ns into the code edge, before any
+hold, with the named device moving between the bias stacks from one fix to
+the next. This is also where note 11's runs had stopped. The level
+shifter's cross-coupled latch nodes had no wire load, so the latch flipped
+faster than the time-step control could follow. Wire loads of 2 fF on both
+latch nodes cleared it.
+
+20 LVS refused the integrators' schematics
+==========================================
+
+The first LVS of the drawn core stopped because the schematics held the
+kit's cparasitic wire loads, which LVS takes as ideal elements. The drawn
+integrators' wire loads are removed from their netlists, because the
+extraction now supplies the wiring.
+
+21 Metal1 area at the MOS gate contacts
+=======================================
+
+DRC found M1.d (minimum Metal1 area, 0.09 um2) at the gate contacts of the
+MOS devices in the core, where the poly contact left about 0.04 um2 of
+Metal1. Each contact now gets a 0.6 um by 0.2 um Metal1 pad.
+
+22 Recommended count of npn13G2 emitters
+========================================
+
+The kit's DRC deck counts npn13G2 emitters against a recommended limit of
+4,000 a chip (npn13G2.bR). The kit cell draws its emitter window twice, and
+the deck counted both, so the layout script merges the duplicate shape in
+its copy of the cell, which leaves the geometry unchanged. With dummy rows
+at the array edges the two integrators came to 4,384 devices, so the dummy
+rows were left out and the core has 3,968. The whole filter has about
+5,600 npn13G2, so the rule cannot hold once LOG, OUT and QFB are drawn.
+This is entered in the review log and in signoff/pending.
+
+23 LVS port mismatch after the replica change
+=============================================
+
+The core drawn from the first replica of x had ports fcp and fcn in INT1
+and no vco in INT2, and LVS failed on ports once the second readout took
+its place. The core was redrawn to the new netlists.
+
+24 f0 from the step reads high against the AC fit
+=================================================
+
+The testmode bench at tt read step_f0 at +12.4 % (f0 from the step
+428.6 kHz, from the AC fit 381.4 kHz) with step_gain met at -0.13 dB. The
+AC response has about 25 degrees of excess phase at f0: the arrays' nodes at
+about 29 nA a unit lag by tens of nanoseconds, and the part of that lag
+outside the loop (the input node, INT1's u level shift and the output
+cascode node) bends the phase of the AC response, which the fit of gain,
+f0 and Q to magnitude and phase takes as a lower f0 and a higher Q
+(1.04), while the step's overshoot gives Q = 0.78. A delay model of the
+biquad reproduces the split: 70 ns outside the loop moves the two readings
+8 to 11 % apart, while the same delay inside the loop leaves them within
+0.1 %. Two design changes were run. Raising k from 1.43 to 1.62 (note 12)
+took up the lag inside the loop and brought peaking under 1 dB, but does
+not act on the lag outside it. A 0.57 pF feed-forward capacitor from u to x
+in each half, to cancel the lag of INT1's u level shift, left a step run
+with an ideal 8 uA input step (outside the bench, tt) at 6.13 % against
+6.16 % without it, so it was not kept. The row stays open in
+signoff/pending.

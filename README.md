@@ -4,10 +4,13 @@ virbiq is a fully differential class-A log-domain Butterworth low-pass
 biquad on IHP SG13G2. It is the tunable anti-alias filter ahead of the ADC of
 a wearable bio-impedance and PPG front end. A 5-bit code sets the corner
 through the tuning current I, in steps of I_REF/48, so f0 is proportional to
-the code (464 kHz at code 12 and tt, section 2), and a PTAT reference current
-keeps the corner flat with temperature. A test mode steps the input with a known current and brings the
-output out on two pads, so that a tester reads the DC gain and f0 from the
-step response.
+the code (section 2 gives the figures), and a PTAT reference current keeps
+the corner flat with temperature. A test mode steps the input with a known
+current and brings the output out on two pads, so that a tester reads the DC
+gain and f0 from the step response. Every junction that sets the DC gain is
+an array of 288 written-out npn13G2 units, because the kit draws an
+independent IS for each instance. The integrators INT1 and INT2 with their
+capacitors are drawn by a klayout.db script and extracted.
 
 ## 1 Block diagram
 
@@ -17,9 +20,9 @@ share only their references.
     inp --> LOG --V_u--> INT1 --V_x--> INT2 --V_y--+--> OUT --> R_T --> outp --> next stage
              ^            ^  sink from y   ^  sink k I  |                |
       X, I_T (test)       +-----------------------------+  QFB          tp (test pad)
-    iref --> BIAS (X, I_T, I_EQ, I_LQ, cascode gates, precharge)
-             DAC (I = code x iref/48, 15 copies of I)
-    code, pd, test_en --> CTRL (level shifters)    clk_test --> TESTCTL (divide by 64)
+    iref --> BIAS (X, I_T, I_EQ, I_LQ, cascode gates, precharge, power-on hold)
+             DAC (I = code x iref/48, a switched unit array per copy of I)
+    code, pd, test_en --> CTRL (level shifters)    clk_test --> TESTCTL (divide by 16)
 
 The blocks are one subcircuit each, in `spice/`; the test logic is
 SystemVerilog in `logic/`, synthesised onto sg13g2_stdcell by `make logic`.
@@ -27,14 +30,16 @@ SystemVerilog in `logic/`, synthesised onto sg13g2_stdcell by `make logic`.
 | Block | Function |
 |---|---|
 | virbiq_log | input diodes, the log node of each half |
-| virbiq_int1 | lossless integrator INT1, C dV/dt = I u/x - I y/x |
-| virbiq_int2 | damped integrator INT2, C dV/dt = I x/y - k I |
+| virbiq_int1 | lossless integrator INT1, C dV/dt = I u/x - I y/x (drawn) |
+| virbiq_int2 | damped integrator INT2, C dV/dt = I x/y - k I, level shift on a replica of x (drawn) |
 | virbiq_qfb | translinear cell that sinks k I = (I_EQ/I_LQ) I from each y node |
 | virbiq_out | output transistors, cascodes, R_T and bypass switches |
-| virbiq_dac | binary current-steering DAC and copy mirror of I |
-| virbiq_bias | reference mirrors, X and I_T, cascode gates, precharge |
-| virbiq_ctrl | level shifters from vddd to vdd, hold = pd or code 0 |
-| virbiq_testctl | test logic, clk_test / 64 and test current enable |
+| virbiq_dac | binary current-steering DAC, each copy of I its own switched array of PMOS units |
+| virbiq_bias | reference mirrors, X and I_T, cascode gates, precharge at the arrays' density, power-on hold |
+| virbiq_ctrl | level shifters from vddd to vdd, hold = pd or code 0 or not ready |
+| virbiq_levelshift | one level shifter, instanced per signal |
+| virbiq_q32 | unit array of 32 written-out npn13G2 |
+| virbiq_testctl | test logic, clk_test / 16 and test current enable |
 
 ## 2 Results
 
@@ -76,7 +81,9 @@ the design review log, section 4.
 ## 3 Tools
 
 The project needs these tools on PATH: `signoff` (the sign-off command),
-ngspice 45, Yosys with read_slang built in, GNU make and Python 3 with venv.
+ngspice 45, Yosys with read_slang built in, KLayout (for the core layout),
+Magic and Netgen (which signoff runs for extraction and LVS), GNU make and
+Python 3 with venv.
 The kit is IHP SG13G2 under `$PDK_ROOT` (default `/opt/pdk`). Only a
 `SIGNOFF PASS` verdict is signed off; `SIGNOFF OPEN` means that every
 failing item is listed in `signoff/pending`, which CI prints.
@@ -87,6 +94,18 @@ Run the whole filter's response at the typical corner (builds the logic
 netlist first):
 
     make ac
+
+Draw the integrator core into `build/layout/` and its picture into
+`doc/virbiq_core.png`:
+
+    make layout core-png
+
+Run the offset sensitivity (about 40 minutes on two cores), the corner
+crossings and the VCE sweep outside CI:
+
+    make sens
+    make crossings
+    make vce
 
 Run the tests, as CI does: the measurement tests, then `signoff run` whole
 on every configuration in `signoff/`:

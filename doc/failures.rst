@@ -138,9 +138,11 @@ holds its VCE like that of the output transistors.
 With about 5,600 npn13G2 instances each operating point took about 90 s.
 The direct Newton solve never converges, because the level-shifter latches
 are bistable, and ngspice spent 500 iterations on it before gmin stepping.
-The start values now match a code 12 operating point of the arrays, and the
-option noopiter sends every run straight to gmin stepping, which takes about
-35 s.
+The start values now match a code 12 operating point of the arrays. The
+option noopiter, which sends every run straight to gmin stepping, took
+about 35 s at tt, but at fast_hot and code 31 gmin stepping alone did not
+converge in 15 minutes of CPU, while the direct solve followed by gmin
+stepping converged in 4 minutes. The option was taken out again.
 
 15 Looser tolerance stops the testmode run
 ==========================================

@@ -40,15 +40,25 @@ core-png: doc/virbiq_core.png
 doc/virbiq_core.png: layout/core_png.py $(CORE)
 	$(KLAYOUT) -rd int1=$(BUILD)/layout/virbiq_int1.gds -rd int2=$(BUILD)/layout/virbiq_int2.gds -rd png=$@ -r layout/core_png.py
 
-# Project tests, then every configuration signed off whole
+# Project tests, then every configuration signed off whole. The
+# configurations run side by side, so the core's extraction and LVS overlap
+# the long tail of the whole filter's benches.
 test: logic layout
 	python3 -m pytest -q tests
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
-	@for config in $(CONFIGS); do \
-		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+	@mkdir -p $(BUILD)
+	@pids=""; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "signoff run $$config (log in $(BUILD)/$$name.signoff.log)"; \
+		signoff run $$config > $(BUILD)/$$name.signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "signoff run $$config"; cat $(BUILD)/$$name.signoff.log; \
+	done; \
+	exit $$status
 
 # Main job: the whole filter's response at the typical corner
 ac: logic layout

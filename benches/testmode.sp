@@ -11,9 +11,8 @@ virbiq testmode: step gain and f0 read by the tester against the AC fit
 
 * The kit's logic cells hold less charge on their inner nodes than the
 * default charge tolerance, which then misplaces flip-flop edges or stops
-* the run with a time step too small. At 1e-15 with trtol=20 the logic
-* takes about 100 time points an edge, against 230 at 1e-16.
-.options chgtol=1e-15 trtol=20
+* the run with a time step too small.
+.options chgtol=1e-16
 
 * Normal mode for the AC run, with the logic in reset. test_en rises at
 * 0.3 us and pd is high from 0.5 us to 6 us. The tester holds its 2 MHz

@@ -251,10 +251,11 @@ fix in this revision.
        would take 16 to 23 minutes with the arrays. No bench saved
        selectively.
      - serious
-     - The divider counts 16 and the tester's clock is held until the DAC
-       has settled, so the run clocks 36 edges. The logic's charge
-       tolerance is 1e-15 with trtol=20. Each bench saves only what it
-       measures.
+     - The divider counts 16 and the tester's clock (2 MHz) is held until
+       the DAC has settled, so the run clocks 36 edges. Each bench saves
+       only what it measures. The testmode run still takes about 20 minutes
+       on one core and CI about 100 minutes on 8 cores, both listed in
+       signoff/pending.
      - Run times in the sign-off logs, README section 2.
    * - V4
      - The unit gate line of the DAC settles slowly at pd release.
@@ -397,3 +398,40 @@ Drawing the integrators raised one case that reaches beyond the core.
        from the offset row, which needs 288 units on each of the sixteen
        DC-path junctions. It stays open in signoff/pending.
      - DRC of signoff/virbiq_core.toml; signoff/pending.
+
+10 Corner crossings
+===================
+
+The shortest bench of the whole filter, ac, was run once outside CI
+(``make crossings``, configuration ``crossings/virbiq_crossings.toml``) at
+three corners beyond the three of the sign-off, with the extracted
+integrator core and the start-up option noopiter that was later taken out
+(failure note 14). slow_cold itself (ss, wcs, 3.0 V, -20 C) is a corner of
+every CI run. The table below gives the three rows of the bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - f-3dB, code 12
+     - Worst DC gain
+     - Worst peaking
+   * - fast_hot_low (ff, bcs, 3.0 V, 85 C)
+     - 536.8 kHz
+     - -0.28 dB (code 4)
+     - 2.37 dB (code 31), missed
+   * - passive_slow (MOS ff, HBT bcs, res and cap wcs, 3.3 V, 27 C)
+     - 439.0 kHz
+     - -0.21 dB (code 4)
+     - 1.36 dB (code 31), missed
+   * - passive_fast (MOS ss, HBT wcs, res and cap bcs, 3.3 V, 27 C)
+     - 536.5 kHz
+     - -0.66 dB (code 4)
+     - 3.08 dB (code 31), missed
+
+Every block works at the three crossings and f3db_c12 and gain_dc hold.
+Peaking at code 31 misses there as it does at the sign-off corners
+(failure note 25), most at passive_fast, where the bcs capacitors raise f0
+against the fixed lag of the arrays and the wcs HBTs add to it. The case is
+kept in signoff/pending with the peaking row. The other benches were not
+run at the crossings.

@@ -241,3 +241,34 @@ in each half, to cancel the lag of INT1's u level shift, left a step run
 with an ideal 8 uA input step (outside the bench, tt) at 6.13 % against
 6.16 % without it, so it was not kept. The row stays open in
 signoff/pending.
+
+25 Peaking at code 31 with the extracted core
+=============================================
+
+With the drawn and extracted integrators and the power-on hold merged, the
+ac bench read 2.07 dB of peaking at code 31 at tt, 2.00 dB at slow_cold and
+2.30 dB at fast_hot, where the schematic of the same netlists had read
+0.51 to 0.55 dB. Code 12 rose from 0.08 dB to 0.40 to 0.48 dB, and code 4
+stayed under 0.07 dB. The growth with the code points at lag from poles
+that do not scale with I, at nodes biased by x (the follower node k, the
+replica of x and the cascode nodes), to which the extraction adds the
+wiring of trunks that run the full width of each cell. The two changes
+were merged together and their shares were not separated. A larger k
+cannot take up a lag that grows with the code: k = 1.9 would bring code 31
+under 1 dB but leave Q near 0.68 at code 12, whose f-3dB would then fall
+about 17 %, below 384 kHz at slow_cold. The row stays open in
+signoff/pending. Shorter trunks on the k, replica and cascode nodes and a
+smaller share of array capacitance on them are the next changes to try.
+
+26 Looser logic tolerances stop the testmode run
+================================================
+
+The testmode bench was first run with chgtol=1e-15 and trtol=20, which in a
+bench of the logic alone took 3,687 time points for 36 clock edges against
+8,445 at chgtol=1e-16. In the whole circuit the run then stopped with a time
+step too small in the vco stack of the bias block (XQCO), at the test_en
+edge (0.3 us) at slow_cold and at the first clock edges (37 us) at
+fast_hot. The bench is back at chgtol=1e-16 with the default trtol, which
+passed both edges at slow_cold in a run outside CI. Each testmode run then
+takes about 20 minutes on one core, over the 10 minutes that a bench run
+may take, and this is listed in signoff/pending.

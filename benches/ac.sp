@@ -15,6 +15,7 @@ iin    0     inn   dc 0 ac 0.5 180
 
 .control
 set num_threads=1
+save i(vop) i(von)
 ac dec 40 1k 20meg
 let hdb = db(i(vop) - i(von))
 meas ac gain_dc_db find hdb at=1k

@@ -19,6 +19,7 @@ ical   tn    tp    pwl(0 0 2u 0 2.1u 10u 8u 10u 8.1u 0 12u 0 12.1u 10u 18u 10u 1
 
 .control
 set num_threads=1
+save v(tp) v(tn)
 tran 20n 20u 0 20n
 let vd = v(tp) - v(tn)
 meas tran vclosed avg vd from=6u to=8u

@@ -18,6 +18,7 @@ iin    0     inn   0
 
 .control
 set num_threads=1
+save i(vop) i(von)
 tran 50n 12u 0 200n
 let io = i(vop) - i(von)
 meas tran offset avg io from=8u to=12u

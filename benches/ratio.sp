@@ -15,6 +15,7 @@ iin    0     inn   dc 0 ac 0.5 180
 
 .control
 set num_threads=1
+save i(vop) i(von)
 alterparam code=4
 reset
 ac dec 40 1k 20meg

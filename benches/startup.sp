@@ -15,6 +15,7 @@ iin    0     inn   0
 
 .control
 set num_threads=1
+save i(vop) i(von)
 tran 20n 170u 0 100n
 meas tran pfinal avg i(vop) from=150u to=170u
 meas tran nfinal avg i(von) from=150u to=170u

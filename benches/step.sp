@@ -15,6 +15,7 @@ iin    0     inn   pwl(0 0 5u 0 5.01u -4u)
 
 .control
 set num_threads=1
+save i(vop) i(von)
 tran 10n 25u 0 20n
 let io = i(vop) - i(von)
 meas tran ring pp io from=15u to=25u

@@ -13,6 +13,7 @@ iin    0     inn   0
 
 .control
 set num_threads=1
+save i(vdd)
 tran 20n 20u
 meas tran idd avg i(vdd) from=10u to=20u
 let idd_ua = -1e6*idd

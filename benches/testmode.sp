@@ -32,6 +32,7 @@ iin    0     inn   dc 0 ac 0.5 180
 
 .control
 set num_threads=1
+save i(vop) i(von) v(tp) v(tn) v(xdut.sqh)
 set wr_singlescale
 set wr_vecnames
 ac dec 40 1k 20meg

@@ -15,6 +15,7 @@ iin    0     inn   dc 0 sin(0 -4u 20k)
 
 .control
 set num_threads=1
+save i(vop) i(von)
 set wr_singlescale
 set wr_vecnames
 tran 50n 112u 0 50n

@@ -142,7 +142,9 @@ The start values now match a code 12 operating point of the arrays. The
 option noopiter, which sends every run straight to gmin stepping, took
 about 35 s at tt, but at fast_hot and code 31 gmin stepping alone did not
 converge in 15 minutes of CPU, while the direct solve followed by gmin
-stepping converged in 4 minutes. The option was taken out again.
+stepping converged in 4 minutes. The option was taken out of the
+configuration and kept only in the offset bench, whose samples all run at
+tt.
 
 15 Looser tolerance stops the testmode run
 ==========================================
@@ -268,7 +270,25 @@ bench of the logic alone took 3,687 time points for 36 clock edges against
 8,445 at chgtol=1e-16. In the whole circuit the run then stopped with a time
 step too small in the vco stack of the bias block (XQCO), at the test_en
 edge (0.3 us) at slow_cold and at the first clock edges (37 us) at
-fast_hot. The bench is back at chgtol=1e-16 with the default trtol, which
-passed both edges at slow_cold in a run outside CI. Each testmode run then
-takes about 20 minutes on one core, over the 10 minutes that a bench run
-may take, and this is listed in signoff/pending.
+fast_hot, and at tt the run passed the 30 minutes that a run may take. The
+bench is back at chgtol=1e-16 with the default trtol. A run of it at
+slow_cold outside CI passed the test_en and pd edges but stopped at
+36.5 us, at the first clock edges, with a time step too small in the vct
+stack of the bias block (XQT2), after 21 minutes on one core. The bias
+replica stacks, which note 18 already found sensitive to fast edges, are
+the next place to look. The testmode rows are listed in signoff/pending.
+
+27 vce runs stop with a time step too small
+===========================================
+
+In the clean-clone CI run, 10 of the 12 vce runs stopped with a time step
+too small: at tt and codes 1, 4 and 31 at 16.3 us in an extracted INT2
+transistor, at fast_hot at 10.7 us in the bias replica stacks (XQT2 and the
+precharge replica), and at slow_cold at 35.1 us or 60.1 us, on the code and
+pd edges, in XQCO or XQT2. Only the two runs that start at code 0 finished,
+at 0.73 V (tt) and 0.79 V (slow_cold). The worst VCE read before a stop was
+1.32 V (slow_cold, code 31, INT1 follower). Two changes came into these
+runs at once after the last vce run of the power-on hold: the extracted
+core and a maximum step of 100 ns instead of 60 ns, which was set to bring
+each run under 10 minutes. Their shares were not separated. The row
+vce_max is listed in signoff/pending.

@@ -91,10 +91,14 @@ listed in `signoff/pending` with a reason that starts with 'tool:'.
 The testmode bench did not finish at any corner in that run: at slow_cold
 and fast_hot it stopped with a time step too small in the bias replica
 stacks, at the test_en edge and at the first clock edges, and at tt it
-passed the 30 minutes that a run may take. The run took more than 100
-minutes on 8 cores in all, against the 30 minutes aimed at, and the testmode
-and vce runs each take longer than the 10 minutes a bench run may take on
-one core. Both are listed in `signoff/pending`.
+passed the 30 minutes that a run may take. Its spec check took 92 minutes
+and the whole run about 110 minutes on 8 cores, against the 30 minutes
+aimed at, and the testmode and vce runs each take longer than the 10
+minutes a bench run may take on one core. Both are listed in
+`signoff/pending`. The planted output-array fault was caught by gain_dc
+(-1.09 to -1.49 dB with the fault in that run). That run ran the
+configurations one after the other and stopped after the first, so the
+core's figures above come from its own run.
 
 ## 3 Tools
 

@@ -64,8 +64,7 @@ test: logic layout
 ac: logic layout
 	signoff sim signoff/virbiq.toml ac --corner tt
 
-# VCE sweep of the cascoded HBTs at every corner, recorded in the design
-# review log
+# VCE of every npn13G2 at every corner, the vce_max row alone
 vce: logic layout
 	signoff sim signoff/virbiq.toml vce --at code=0,1,4,31
 

@@ -14,6 +14,9 @@ vpd    pds   0     0
 vte    tes   0     0
 vclk   clks  0     0
 
+* ngspice runs no noise analysis with KLU, which the configuration selects.
+.options sparse
+
 * differential input, 1 A in all
 iip    0     inp   dc 0 ac 0.5
 iin    0     inn   dc 0 ac 0.5 180

@@ -12,10 +12,6 @@ vclk   clks  0     0
 iip    0     inp   0
 iin    0     inn   0
 
-* Every sample runs at tt, where gmin stepping alone finds the operating
-* point in about 35 s against 90 s after a failed direct solve.
-.options noopiter
-
 .control
 set num_threads=1
 save i(vop) i(von)

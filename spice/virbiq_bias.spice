@@ -13,7 +13,7 @@
 * power-down without the mirrors seeing it.
 XPASS iref pdhb gn  vss sg13_hv_nmos w=4u     l=0.5u ng=1  as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u   ; few mV drop at 12 uA
 XNREF gn   gn   vss vss sg13_hv_nmos w=24u    l=10u  ng=12 as=5.16p  ad=4.56p  ps=33.16u pd=28.56u  ; W/L 2.4, about 0.9 V at 10 uA
-XNLQ  ilq  gn   vss vss sg13_hv_nmos w=13.34u l=10u  ng=7  as=3.07p  ad=2.54p  ps=20.01u pd=16.05u  ; 0.556 of the diode width, k = 1.62 offsets the arrays' lag
+XNLQ  ilq  gn   vss vss sg13_hv_nmos w=13.34u l=10u  ng=7  as=3.07p  ad=2.54p  ps=20.01u pd=16.05u  ; 0.556 of the diode width, I_LQ 5.6 uA
 XNM   vcp  gn   vss vss sg13_hv_nmos w=6u     l=10u  ng=3  as=1.44p  ad=1.44p  ps=9.44u  pd=9.44u   ; 0.25 of the diode width
 XNA   pa   gn   vss vss sg13_hv_nmos w=2.4u   l=10u  ng=1  as=0.816p ad=0.816p ps=5.48u  pd=5.48u   ; 0.1 of the diode width
 
@@ -36,10 +36,10 @@ XPXNA xpxn_m pg  vdd    vdd sg13_hv_pmos w=24u l=10u ng=12 as=5.16p ad=4.56p ps=
 XPXNB xn_c   pg  xpxn_m vdd sg13_hv_pmos w=24u l=10u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
 XCXN  inn    vcp xn_c   vdd sg13_hv_pmos w=24u l=1u  ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
 
-* I_EQ source
-XPEQA xpeq_m pg  vdd    vdd sg13_hv_pmos w=36u l=10u ng=18 as=7.44p ad=6.84p ps=47.44u pd=42.84u  ; 36 um for 9 uA
-XPEQB eq_c   pg  xpeq_m vdd sg13_hv_pmos w=36u l=10u ng=18 as=7.44p ad=6.84p ps=47.44u pd=42.84u
-XCEQ  ieq    vcp eq_c   vdd sg13_hv_pmos w=36u l=1u  ng=18 as=7.44p ad=6.84p ps=47.44u pd=42.84u
+* I_EQ source; the DAC adds 0.36 I to it at qa
+XPEQA xpeq_m pg  vdd    vdd sg13_hv_pmos w=32u l=10u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u  ; 32 um for 8 uA, the fixed part of I_EQ
+XPEQB eq_c   pg  xpeq_m vdd sg13_hv_pmos w=32u l=10u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
+XCEQ  ieq    vcp eq_c   vdd sg13_hv_pmos w=32u l=1u  ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
 
 * DAC reference
 XPDRA xpdr_m pg    vdd    vdd sg13_hv_pmos w=10u l=10u  ng=5 as=2.2p  ad=2.2p  ps=14.2u pd=14.2u  ; 10 um for 2.5 uA

@@ -2,7 +2,10 @@
 * virbiq_qfb.spice  Q feedback exponential cell, damping sinks
 * ============================================================================
 * Translinear loop VBE(I_EQ) + VBE(I) = VBE(I_LQ) + VBE(k I), so each half's
-* INT2 node is discharged by k I with k = I_EQ / I_LQ = 1/Q.
+* INT2 node is discharged by k I with k = I_EQ / I_LQ = 1/Q. I_EQ is 8 uA
+* plus 0.36 I, which the DAC leaves at qa: k = 1.49 at code 4 and 1.86 at
+* code 31 takes up the lag of the poles that do not scale with I (x replica,
+* cascode and follower nodes), whose phase grows with f0.
 
 .subckt virbiq_qfb vdd vss qa qb qc yp yn vct
 

@@ -9,11 +9,6 @@ virbiq testmode: step gain and f0 read by the tester against the AC fit
 .include harness.inc
 .include pins.inc
 
-* The kit's logic cells hold less charge on their inner nodes than the
-* default charge tolerance, which then misplaces flip-flop edges or stops
-* the run with a time step too small.
-.options chgtol=1e-16
-
 * Normal mode for the AC run, with the logic in reset. test_en rises at
 * 0.3 us and pd is high from 0.5 us to 6 us. The tester holds its 2 MHz
 * clock for 30 us after the release, because the unit gate line of the DAC

@@ -10,8 +10,8 @@ import pya
 # Device sizes, as in spice/virbiq_int1.spice and spice/virbiq_int2.spice
 # -----------------------------------------------------------------------------
 
-MIM_X         = "71u"    # side of a square unit on x, INT1
-MIM_Y         = "72u"    # on y, INT2, whose wiring is 0.45 pF lighter
+MIM_X         = "69u"    # side of a square unit on x, INT1, which also carries INT2's readout
+MIM_Y         = "71u"    # on y, INT2, whose arrays and wiring are 0.3 pF lighter
 CASCODE_W     = "2u"
 CASCODE_L     = "1u"
 MIRROR_W      = "4u"
@@ -287,15 +287,17 @@ def int1(layout):
 
 def int2(layout):
     core = Core(layout, "virbiq_int2")
+    # The readout and the replica diode carry all of x (288 units a half),
+    # the level shift and the source I (64 units a half).
     arrays = [
-        (("crp", "xp", "vss"), ("crn", "xn", "vss")),
-        (("xrp", "xrp", "vss"), ("xrn", "xrn", "vss")),
-        (("gxp", "gxp", "xrp"), ("gxn", "gxn", "xrn")),
-        (("csp", "gxp", "yp"), ("csn", "gxn", "yn")),
+        ((("crp", "xp", "vss"), ("crn", "xn", "vss")), 12, 12),
+        ((("xrp", "xrp", "vss"), ("xrn", "xrn", "vss")), 12, 12),
+        ((("gxp", "gxp", "xrp"), ("gxn", "gxn", "xrn")), 4, 8),
+        ((("csp", "gxp", "yp"), ("csn", "gxn", "yn")), 4, 8),
     ]
     x = 0.0
-    for pair in arrays:
-        x = core.array(x + 3.35, 3.33, centroid(pair, 4), 8) + BLOCK_GAP
+    for pair, rows, half_columns in arrays:
+        x = core.array(x + 3.35, 3.33, centroid(pair, rows), half_columns) + BLOCK_GAP
     for k, (drain, gate, source) in enumerate((("fcp", "vco", "crp"), ("fcn", "vco", "crn"),
                                                ("vdd", "vct", "csp"), ("vdd", "vct", "csn"))):
         core.nmos(x + 4.0 + k * 8.0, 10.0, drain, gate, source)

@@ -36,7 +36,7 @@ XPXNA xpxn_m pg  vdd    vdd sg13_hv_pmos w=24u l=10u ng=12 as=5.16p ad=4.56p ps=
 XPXNB xn_c   pg  xpxn_m vdd sg13_hv_pmos w=24u l=10u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
 XCXN  inn    vcp xn_c   vdd sg13_hv_pmos w=24u l=1u  ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
 
-* I_EQ source; the DAC adds 0.36 I to it at qa
+* I_EQ source; the DAC adds I/4 to it at qa
 XPEQA xpeq_m pg  vdd    vdd sg13_hv_pmos w=32u l=10u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u  ; 32 um for 8 uA, the fixed part of I_EQ
 XPEQB eq_c   pg  xpeq_m vdd sg13_hv_pmos w=32u l=10u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
 XCEQ  ieq    vcp eq_c   vdd sg13_hv_pmos w=32u l=1u  ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u

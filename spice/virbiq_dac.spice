@@ -202,7 +202,7 @@ XSNYP  snyp  ngate vss vss sg13_hv_nmos w=56u l=7u ng=1 m=1 as=19.04p ad=19.04p 
 XSNYN  snyn  ngate vss vss sg13_hv_nmos w=56u l=7u ng=1 m=1 as=19.04p ad=19.04p ps=112.7u pd=112.7u
 XSNXP  snxp  ngate vss vss sg13_hv_nmos w=56u l=7u ng=1 m=1 as=19.04p ad=19.04p ps=112.7u pd=112.7u
 XSNXN  snxn  ngate vss vss sg13_hv_nmos w=56u l=7u ng=1 m=1 as=19.04p ad=19.04p ps=112.7u pd=112.7u
-XSQFBK qfbk  ngate vss vss sg13_hv_nmos w=36u l=7u ng=1 m=1 as=12.24p ad=12.24p ps=72.68u pd=72.68u  ; 36/56 of a sink: 0.36 I stays in I_EQ, so k rises with the code
+XSQFBK qfbk  ngate vss vss sg13_hv_nmos w=42u l=7u ng=1 m=1 as=14.28p ad=14.28p ps=84.68u pd=84.68u  ; 3/4 of a sink: I/4 stays in I_EQ, so k rises with the code
 
 
 * ----------------------------------------------------------------------------

@@ -70,10 +70,10 @@ xsnkp_9  xp    kp    vss   vss   virbiq_q32
 xmcfp    vdd   vct   cfp   vss   sg13_hv_nmos  w=2u l=1u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u   $ gated by the tuning replica, so it wakes with the DAC
 
 * p half, state capacitor
-xc1p     xp    vss   cap_cmim  w=71u l=71u          $ 7.56 pF unit; with 2.9 pF of arrays and 1.15 pF of wiring 34.3 pF
-xc2p     xp    vss   cap_cmim  w=71u l=71u
-xc3p     xp    vss   cap_cmim  w=71u l=71u
-xc4p     xp    vss   cap_cmim  w=71u l=71u
+xc1p     xp    vss   cap_cmim  w=69u l=69u          $ 7.14 pF unit; with 3.9 pF of arrays (INT2 readout too) and 1.2 pF of wiring 33.7 pF
+xc2p     xp    vss   cap_cmim  w=69u l=69u
+xc3p     xp    vss   cap_cmim  w=69u l=69u
+xc4p     xp    vss   cap_cmim  w=69u l=69u
 
 * n half, source
 xlsun_1  gun   gun   inn   vss   virbiq_q32   $ level shift of u by VBE(I), 288 units like every loop junction
@@ -136,9 +136,9 @@ xsnkn_9  xn    kn    vss   vss   virbiq_q32
 xmcfn    vdd   vct   cfn   vss   sg13_hv_nmos  w=2u l=1u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u   $ gated by the tuning replica, so it wakes with the DAC
 
 * n half, state capacitor
-xc1n     xn    vss   cap_cmim  w=71u l=71u          $ 7.56 pF unit; with 2.9 pF of arrays and 1.15 pF of wiring 34.3 pF
-xc2n     xn    vss   cap_cmim  w=71u l=71u
-xc3n     xn    vss   cap_cmim  w=71u l=71u
-xc4n     xn    vss   cap_cmim  w=71u l=71u
+xc1n     xn    vss   cap_cmim  w=69u l=69u          $ 7.14 pF unit; with 3.9 pF of arrays (INT2 readout too) and 1.2 pF of wiring 33.7 pF
+xc2n     xn    vss   cap_cmim  w=69u l=69u
+xc3n     xn    vss   cap_cmim  w=69u l=69u
+xc4n     xn    vss   cap_cmim  w=69u l=69u
 
 .ends virbiq_int1

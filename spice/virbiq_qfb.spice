@@ -3,7 +3,7 @@
 * ============================================================================
 * Translinear loop VBE(I_EQ) + VBE(I) = VBE(I_LQ) + VBE(k I), so each half's
 * INT2 node is discharged by k I with k = I_EQ / I_LQ = 1/Q. I_EQ is 8 uA
-* plus 0.36 I, which the DAC leaves at qa: k = 1.49 at code 4 and 1.86 at
+* plus I/4, which the DAC leaves at qa: k = 1.48 at code 4 and 1.73 at
 * code 31 takes up the lag of the poles that do not scale with I (x replica,
 * cascode and follower nodes), whose phase grows with f0.
 

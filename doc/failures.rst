@@ -292,3 +292,83 @@ runs at once after the last vce run of the power-on hold: the extracted
 core and a maximum step of 100 ns instead of 60 ns, which was set to bring
 each run under 10 minutes. Their shares were not separated. The row
 vce_max is listed in signoff/pending.
+
+28 Every operating point took 90 s
+==================================
+
+Runs of about 5,600 npn13G2 spent about 90 s in each operating point: 500
+iterations of a direct solve that never converged, then about 1,000 of gmin
+stepping, at about 40 ms an iteration with Sparse 1.3. A run of the offset
+bench outside CI took 86 s, of which the transient was 5 s. With KLU and
+noopiter the same operating point took 486 iterations in 11 s at tt, and
+670 to 960 iterations in 13 to 20 s at slow_cold and fast_hot at codes 4,
+12 and 31 (the ac deck of the extracted core, outside CI), with the same
+f-3dB and peaking to four digits. Note 14's hang of gmin stepping at
+fast_hot and code 31 did not recur with KLU (897 iterations, 18 s). The
+configuration now selects KLU and noopiter for every run. ngspice refuses a
+noise analysis with KLU, so the noise bench selects Sparse itself and holds
+a single analysis: a second analysis in the same run solves its operating
+point again from the start (1,673 more iterations with noopiter turned off
+between the two).
+
+29 Code edges stop runs with a time step too small
+==================================================
+
+The recovery run at fast_hot still stopped 3 ns into the code edge with
+KLU, with a time step of 1e-19 s in the vco stack of the bias block. The
+stop did not move with ideal resistors in place of the rppd resistors of the
+bias stacks and the output, with self-heating off in every extracted
+npn13G2, with gmin at 1e-15 or abstol at 1e-10, or with a 100 ns code edge
+(it then stopped at 1.033 us). With chgtol=1e-16, which the testmode bench
+already carried for the kit's logic cells, the same run passed the edge and
+read 9.67 us of recovery at fast_hot. chgtol=1e-16 is now in the
+configuration for every run.
+
+30 Peaking at code 31: the lag of the x replica, measured
+=========================================================
+
+The peaking at code 31 (note 25) was taken apart in the ac deck of the
+extracted core at tt and code 31 (2.07 dB) by adding 0.2 pF to each half at
+one node at a time: the replica mirror gate fc raised it by 0.79 dB, the
+readout collector cr by 0.36 dB, the replica diode xr by 0.14 dB and the
+follower node k by 0.01 dB. The lag is the second readout's chain of three
+nodes at x 64/288, about 1.3 uA, and not the follower or the trunks. Two
+changes were run, outside CI unless named.
+
+- Second attempt, k tracking the code: the DAC's sink at qa returns 0.64 I
+  instead of I, and I_EQ falls from 9 to 8 uA, so k = (8 uA + 0.36 I)/I_LQ
+  rises from 1.49 at code 4 to 1.86 at code 31, as the phase of a fixed
+  lag grows with f0. Peaking read 0.24 to 0.66 dB at codes 4, 12 and 31 at
+  all three corners, f3db_c12 445 to 545 kHz.
+- Third attempt, the replica at the current of x: the second readout and
+  the replica diode hold 288 units a half, so the chain carries x and its
+  poles move up. With k tracking by 0.36 I, code 31 then read 0.001 dB and
+  990 kHz, too damped, so the sink at qa returns 0.75 I (k from 1.48 to
+  1.73). The ac bench (signoff sim, tt) read 0.14, 0.27 and 0.32 dB at codes
+  4, 12 and 31, f3db_c12 469.1 kHz, with MIM units trimmed to 69 um on x and
+  71 um on y for the readout's load on x. The readout's base current also
+  loads x, which moved gain_dc at slow_cold and code 4 from -0.47 to
+  -0.80 dB.
+
+31 Noise at fast_hot from the x replica
+=======================================
+
+A noise run at fast_hot and code 12 with a summary for each device (outside
+CI) put the second readout's shot noise (about 6 nA a half), the replica
+mirror's channel noise (3.5 nA a device) and the DAC copies and sinks that
+carry the level-shift current into and out of xr (3.5 to 5.1 nA a device)
+ahead of every junction array. Each is a noise current at a node of about
+1.3 uA, where it moves the level of xr and so INT2's source current. With
+the readout and the replica diode at 288 units a half (note 30) the same
+run read 8.79 nA against 11.38 nA.
+
+32 The core exceeds the kit's recommended npn13G2 count
+=======================================================
+
+With 288 units on the second readout and the replica diode, the integrators
+hold 4,864 npn13G2 emitters, and the core's DRC reports the kit's recommended
+limit of 4,000 emitters a chip (npn13G2.bR) on virbiq_int1; the placement
+reported is the chip extent, since the rule counts all emitters of the
+layout it checks. The spec rows noise and peaking need the current in the
+replica chain, so the count stays, and the rule is listed in signoff/pending
+(review log, finding D1).

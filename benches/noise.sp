@@ -33,8 +33,9 @@ noise v(nsen) iip dec 40 1k 1meg
 setplot noise1
 let gain = onoise_spectrum[0]/inoise_spectrum[0]
 print gain
+set g = "$&gain"
 setplot noise2
-let in_noise_na = 1e9*onoise_total/gain
+let in_noise_na = 1e9*onoise_total/$g
 print in_noise_na
 .endc
 .end

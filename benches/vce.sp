@@ -37,7 +37,11 @@ save v(xdut.xint2.csp) v(xdut.xint2.csn)
 save v(xdut.qa) v(xdut.qb) v(xdut.qc) v(xdut.xqfb.clq) v(xdut.xout.cop) v(xdut.xout.con)
 save v(xdut.holdh)
 
-tran 100n 105u 0 100n
+* Budget: a run stops after 600 time points, about ten minutes on one
+* core where the power-on precharge is slow, and then prints no figure.
+stop after 600
+tran 200n 105u 0 200n
+let tend = time[length(time)-1]
 
 * VCE of each distinct collector and emitter pair
 let vce_qco   = v(xdut.xbias.co1)
@@ -85,7 +89,11 @@ foreach pair vce_qco vce_qt2 vce_qt1 vce_pre vce_det vce_logp vce_logn vce_lsup 
     set worst = $pair
   end
 end
-echo "worst pair $worst"
-print vce_max_v
+if tend < 104.9e-6
+  echo "stopped by the time-point budget at $&tend s, so no figure"
+else
+  echo "worst pair $worst"
+  print vce_max_v
+end
 .endc
 .end

@@ -292,10 +292,25 @@ corners, and are recorded here for the same reading.
   mirror. Its lag raised Q at code 31 to 3.4 dB of peaking (failure note
   12). It is now a second readout of 64 units on x with its own cascode on
   the output cascode gate (vco).
-* The damping k = I_EQ/I_LQ is 1.62 instead of 1.43. The arrays' nodes each
+* The damping k = I_EQ/I_LQ was 1.62 instead of 1.43. The arrays' nodes each
   carry about 29 nA a unit and add a lag of a few tens of nanoseconds that
-  does not scale with the code. A larger k takes it up, so Q is near 0.7 at
-  code 12 and peaking stays under 1 dB at code 31.
+  does not scale with the code. A larger k took it up at code 12, but not
+  at code 31 once the core was extracted (failure note 25).
+* The second readout and the replica diode of x now hold 288 units a half
+  instead of 64, so the replica chain carries x instead of x 64/288. Its
+  three nodes were the lag behind the peaking at code 31 (failure note 30)
+  and its noise currents the largest share of the noise at fast_hot
+  (failure note 31). The readout's base current loads x, which costs about
+  0.3 dB of DC gain at code 4; the readout's and the replica's matching
+  only moves the level of x.
+* k tracks the code: the DAC's sink at qa returns 0.75 I, so I_EQ is 8 uA
+  plus I/4 and k rises from 1.48 at code 4 to 1.73 at code 31, against the
+  phase of the lag that remains, which grows with f0.
+* The MIM units are 69 um on x and 71 um on y (from 71 um and 72 um), so
+  both state nodes keep about 33.5 pF with the readout's load on x.
+* Every bench runs with KLU, noopiter and chgtol=1e-16 (failure notes 28
+  and 29); the noise bench runs Sparse, in one analysis, and the sense check
+  has a deck of its own.
 
 8 Offset sensitivity
 ====================
@@ -389,14 +404,16 @@ Drawing the integrators raised one case that reaches beyond the core.
      - Covered by
    * - D1
      - The kit's DRC deck recommends at most 4,000 npn13G2 emitters a chip
-       (npn13G2.bR). The two integrators hold 3,968 without dummies and
-       4,384 with a dummy row at each array edge, and the whole filter holds
-       about 5,600.
+       (npn13G2.bR). The two integrators held 3,968 without dummies and
+       4,384 with a dummy row at each array edge. With the replica of x at
+       288 units a half (section 7) they hold 4,864 without dummies, and
+       the whole filter about 6,500.
      - serious
-     - The dummy rows are left out, so the core passes. The rule is a
-       recommendation of the kit for a whole chip, and the count follows
-       from the offset row, which needs 288 units on each of the sixteen
-       DC-path junctions. It stays open in signoff/pending.
+     - The dummy rows are left out. The count follows from the offset row,
+       which needs 288 units on each of the sixteen DC-path junctions, and
+       from the noise and peaking rows, which need the replica of x to carry
+       all of x. The rule is a recommendation of the kit for a whole chip;
+       the core's DRC reports it, and it stays open in signoff/pending.
      - DRC of signoff/virbiq_core.toml; signoff/pending.
 
 10 Corner crossings

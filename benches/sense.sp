@@ -13,6 +13,9 @@ cchk   nchk2 0     1p
 ichk   nchk2 0     dc 6u ac 1
 hchk   nchv  0     vchk 1
 
+* ngspice runs no noise analysis with KLU, which the configuration selects.
+.options sparse
+
 .control
 set num_threads=1
 noise v(nchv) ichk dec 40 1k 1meg

@@ -372,3 +372,38 @@ reported is the chip extent, since the rule counts all emitters of the
 layout it checks. The spec rows noise and peaking need the current in the
 replica chain, so the count stays, and the rule is listed in signoff/pending
 (review log, finding D1).
+
+33 vce runs cannot finish within the bench budget
+=================================================
+
+A vce run at tt and code 1 outside CI (the first revision's netlists, KLU)
+reached 14 us in 1,459 s: 66,527 Newton iterations for 2,560 time points,
+about 26 an accepted point, against 888 iterations for the first 3 us and
+2,376 for the first 6 us. The costly stretch is the power-on precharge
+after the supply ramp, in which vpre and the four state nodes charge from X
+at about 45 mV/us. Ideal resistors in place of the rppd resistors (15,653
+against 16,156 iterations to 9 us), reltol=1e-3 (14,747) and Sparse in
+place of KLU (the same count, slower) did not change it. The bench now
+stops each run after 600 time points, about ten minutes on one core, and
+prints no figure unless the run reached its end; a run at tt and code 0
+under the earlier budget of 1,500 points stopped at 12.4 us after 25
+minutes. The row vce_max stays in signoff/pending.
+
+34 One offset sample found no operating point with KLU
+======================================================
+
+In a sim of the offset bench at tt (30 samples each of codes 12 and 1,
+KLU), sample 17 of code 12 found no operating point: dynamic and true gmin
+stepping and source stepping failed with a singular matrix at xr, then the
+transient operating point. KLU has no absolute pivot tolerance. The same
+sample with Sparse read 193.4 nA; with rshunt=1e10 and KLU it read
+148.8 nA, so a stronger shunt was not taken. The offset bench selects
+Sparse. With that sample the 30 samples of code 12 read -12.5 nA mean and
+151.9 nA sigma, -468.4 nA at 3 sigma; code 1 read -346.3 nA.
+
+The clean-clone CI run of revision 5c2bc2b then showed two more runs that
+KLU cannot serve: the planted output-array fault's ac run at fast_hot and
+code 31 found no operating point (gain_dc had no figure there, so the fault
+was not counted as caught), and the new sense bench's noise analysis, which
+ngspice refuses with KLU. The same fault run with Sparse and noopiter,
+outside CI, read -1.13 dB. The ac and sense benches now select Sparse.

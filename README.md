@@ -44,61 +44,59 @@ SystemVerilog in `logic/`, synthesised onto sg13g2_stdcell by `make logic`.
 ## 2 Results
 
 The following table gives the figures of the run `bash .ci/run` in a fresh
-clone of revision c88612f (started at 04:32 UTC on 8 cores), whose
-circuits are unchanged since. Since then the benches save only the vectors
-that they measure, the offset samples start from gmin stepping, and the
-testmode bench is back at a charge tolerance of 1e-16. Each figure is
-the worst over the corners that its row names. Every bench simulates the
-whole filter with INT1 and INT2 extracted from their drawn layout
-(capacitance only) and every other block as schematic, with junction areas
-and estimated wire loads. That run ended in SIGNOFF FAIL, because that
-revision's signoff/pending still held the first cut's list, so the figures
-were read from its run logs. There is no model yet.
+clone of revision 5c2bc2b with an empty HOME (started at 11:48 UTC on 8
+cores, 40 minutes in all). Each figure is the worst over the corners that
+its row names. Every bench simulates the whole filter with INT1 and INT2
+extracted from their drawn layout (capacitance only) and every other block
+as schematic, with junction areas and estimated wire loads. There is no
+model yet. That run ended in SIGNOFF FAIL for two reasons mended after it:
+the new sense bench ran its noise analysis with KLU, which ngspice refuses,
+and the planted output-array fault's ac run at fast_hot and code 31 found
+no operating point with KLU, so gain_dc had no figure there. Both the sense
+and the ac bench now select Sparse; a rerun of the fault alone and of those
+benches is named in the closing note of this revision, and the whole CI has
+not been run again since.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Full-scale 20 kHz gain, typical (function_typ) | -1 to 1 dB | -0.13 dB | tt | met |
-| Full-scale 20 kHz gain (function) | -1 to 1 dB | -0.16 dB | slow_cold | met |
-| f-3dB at code 12 (f3db_c12) | 384 to 576 kHz | 440 kHz (485 at tt, 538 at fast_hot) | slow_cold | met |
-| f-3dB code 31 over code 4 (tuning_ratio) | at least 6.5 | 8.74 | fast_hot | met |
-| DC gain, codes 4, 12, 31 (gain_dc) | -1 to 1 dB | -0.47 dB | slow_cold, code 4 | met |
-| Passband peaking, codes 4, 12, 31 (peaking) | at most 1 dB | 2.30 dB (2.07 at tt) | fast_hot, code 31 | missed, pending |
-| Input-referred noise, code 12 (noise) | at most 10 nA | 11.44 nA (10.00 at tt) | fast_hot | missed, pending |
-| Offset, 3 sigma of 30 samples (offset) | -500 to 500 nA | -506.5 nA (mean -11.4, sigma 165.0) | tt | missed, pending |
-| Offset at code 1 (offset_code1) | -500 to 500 nA | -424.4 nA (mean -8.4, sigma 138.7) | tt | met |
-| Supply current, code 31, 3.3 V (supply) | at most 250 uA | 171.6 uA | tt | met |
-| THD, 8 uA peak, 20 kHz (thd, stretch) | at most -50 dBc | -59.1 dBc | tt | met |
+| Full-scale 20 kHz gain, typical (function_typ) | -1 to 1 dB | -0.25 dB | tt | met |
+| Full-scale 20 kHz gain (function) | -1 to 1 dB | -0.31 dB | slow_cold | met |
+| f-3dB at code 12 (f3db_c12) | 384 to 576 kHz | 426.9 kHz (469.1 at tt, 519.0 at fast_hot) | slow_cold | met |
+| f-3dB code 31 over code 4 (tuning_ratio) | at least 6.5 | 7.26 | fast_hot | met |
+| DC gain, codes 4, 12, 31 (gain_dc) | -1 to 1 dB | -0.80 dB | slow_cold, code 4 | met |
+| Passband peaking, codes 4, 12, 31 (peaking) | at most 1 dB | 0.37 dB | fast_hot, code 31 | met |
+| Input-referred noise, code 12 (noise) | at most 10 nA | 9.16 nA (7.99 at tt) | fast_hot | met |
+| Offset, 3 sigma of 30 samples (offset) | -500 to 500 nA | -468.4 nA | tt | met |
+| Offset at code 1 (offset_code1) | -500 to 500 nA | -346.3 nA | tt | met |
+| Supply current, code 31, 3.3 V (supply) | at most 250 uA | 204.5 uA | tt | met |
+| THD, 8 uA peak, 20 kHz (thd, stretch) | at most -50 dBc | -59.7 dBc | tt | met |
 | Step gain less AC DC gain (step_gain) | -0.5 to 0.5 dB | not measured | every corner | missed, pending |
-| Step f0 less AC-fitted f0 (step_f0) | -5 to 5 % | not measured (12.4 % at tt in an earlier run) | every corner | missed, pending |
-| Ringing 10 to 20 us after a step, code 31 (stability) | at most 40 nA | 39.4 nA | slow_cold | met |
-| pd release to 2 %, code 4 (startup) | at most 100 us | 25.2 us | slow_cold | met |
+| Step f0 less AC-fitted f0 (step_f0) | -5 to 5 % | not measured | every corner | missed, pending |
+| Ringing 10 to 20 us after a step, code 31 (stability) | at most 40 nA | 0.023 nA | slow_cold | met |
+| pd release to 2 %, code 4 (startup) | at most 100 us | 25.1 us | slow_cold | met |
 | R_path read with the bypass closed, ratio (cal_bypass_closed) | at most 0.8 | 0.54 | fast_hot | met |
-| Noise added by the output sensing (sense_noise) | at most 0.5 nA | 0.016 nA | fast_hot | met |
-| Worst VCE of every npn13G2, codes 0, 1, 4, 31 (vce_max) | at most 1.5 V | not measured: 10 of 12 runs stop with a time step too small; 1.32 V read before a stop | slow_cold, code 31 | missed, pending |
-| Code 0 to code 12 recovery (recovery_code0) | at most 100 us | not measured at fast_hot: the run stops on the code edge | fast_hot | missed, pending |
+| Noise added by the output sensing (sense_noise) | at most 0.5 nA | no figure in that run (KLU); 0.015 nA at tt in `signoff sim` of the mended deck | tt | met after the run |
+| Worst VCE of every npn13G2, codes 0, 1, 4, 31 (vce_max) | at most 1.5 V | not measured: every run stops at its 600-point budget | every corner | missed, pending |
+| Code 0 to code 12 recovery (recovery_code0) | at most 100 us | 13.4 us | slow_cold | met |
 | Model f-3dB against transistors (model_f3db) | -3 to 3 % | | | not built, pending |
 | Logic bench, reset test, flow rows | | | | not built, pending |
 
-The drawn core has its own configuration, `signoff/virbiq_core.toml`,
-whose run of 04:10 UTC gave zero DRC errors and an LVS match on both cells
-(INT1 3,468 devices, INT2 528 devices; 0.268 and 0.169 mm2) and caught the
-planted layout fault by LVS. Its row f3db_c12, on the ac bench with the
-extracted integrators, read 484.8 kHz at tt, 440.4 kHz at slow_cold and
-538.4 kHz at fast_hot. signoff fails that row while any other block of the
+The drawn core has its own configuration, `signoff/virbiq_core.toml`. In
+the same run its LVS matched on both cells (0.267 and 0.187 mm2), the
+planted layout fault was caught by LVS, and DRC found one item, the kit's
+recommended limit of 4,000 npn13G2 emitters a chip (npn13G2.bR), which the
+integrators exceed with 4,864 and which is listed in `signoff/pending`
+(review log, finding D1). Its row f3db_c12, on the ac bench with the
+extracted integrators, read 469.1 kHz at tt, 426.9 kHz at slow_cold and
+519.0 kHz at fast_hot. signoff fails that row while any other block of the
 bench has no layout, which the configuration does not intend, so it is
-listed in `signoff/pending` with a reason that starts with 'tool:'.
+listed in `signoff/pending` with a reason that starts with 'tool:'. That
+configuration ended SIGNOFF OPEN.
 
-The testmode bench did not finish at any corner in that run: at slow_cold
-and fast_hot it stopped with a time step too small in the bias replica
-stacks, at the test_en edge and at the first clock edges, and at tt it
-passed the 30 minutes that a run may take. Its spec check took 92 minutes
-and the whole run about 110 minutes on 8 cores, against the 30 minutes
-aimed at, and the testmode and vce runs each take longer than the 10
-minutes a bench run may take on one core. Both are listed in
-`signoff/pending`. The planted output-array fault was caught by gain_dc
-(-1.09 to -1.49 dB with the fault in that run). That run ran the
-configurations one after the other and stopped after the first, so the
-core's figures above come from its own run.
+CI took 40 minutes on 8 cores, against the 30 minutes aimed at; the
+testmode runs take over 20 minutes each on one core and stop with a time
+step too small near their end, and the vce runs stop at their budget. Both
+are listed in `signoff/pending`.
 
 ## 3 Tools
 

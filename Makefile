@@ -9,11 +9,11 @@ LIBERTY  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_ty
 CELLS    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 NETLIST  := $(BUILD)/logic/virbiq_testctl.spice
 
-.PHONY: all logic layout core-png test ac vce crossings sens clean
+.PHONY: all logic layout pex core-png test ac vce crossings sens clean
 
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-all: logic layout
+all: logic layout pex
 
 logic: $(NETLIST)
 
@@ -35,6 +35,18 @@ $(CORE) &: layout/virbiq_core.py
 	mkdir -p $(BUILD)/layout
 	$(KLAYOUT) -rd out=$(BUILD)/layout -r layout/virbiq_core.py
 
+# Magic's netlist of each integrator, with self-heating off on its npn13G2 as
+# in the schematic; the whole filter's benches simulate these
+PEX      := $(BUILD)/pex/virbiq_int1.spice $(BUILD)/pex/virbiq_int2.spice
+
+pex: $(PEX)
+
+$(PEX) &: $(CORE) layout/pex_selft.py spice/virbiq_int1.spice spice/virbiq_int2.spice
+	signoff extract -j 2 --out $(BUILD)/pex/log --to $(BUILD)/pex/magic signoff/virbiq_core.toml virbiq_int1 virbiq_int2
+	for cell in virbiq_int1 virbiq_int2; do \
+		python3 layout/pex_selft.py $(BUILD)/pex/magic/$$cell.spice $(BUILD)/pex/$$cell.spice || exit 1; \
+	done
+
 core-png: doc/virbiq_core.png
 
 doc/virbiq_core.png: layout/core_png.py $(CORE)
@@ -42,7 +54,8 @@ doc/virbiq_core.png: layout/core_png.py $(CORE)
 
 # Project tests, then every configuration signed off whole. The
 # configurations run side by side, so the core's extraction and LVS overlap
-# the long tail of the whole filter's benches.
+# the long tail of the whole filter's benches; the whole filter's starts once
+# `make pex` has written the netlists that it simulates.
 test: logic layout
 	python3 -m pytest -q tests
 	@echo "Open items (signoff/pending):"
@@ -51,7 +64,11 @@ test: logic layout
 	@pids=""; for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
 		echo "signoff run $$config (log in $(BUILD)/$$name.signoff.log)"; \
-		signoff run $$config > $(BUILD)/$$name.signoff.log 2>&1 & pids="$$pids $$!"; \
+		if grep -q '^extracted' $$config; then \
+			( $(MAKE) -s pex && signoff run $$config ) > $(BUILD)/$$name.signoff.log 2>&1 & \
+		else \
+			signoff run $$config > $(BUILD)/$$name.signoff.log 2>&1 & \
+		fi; pids="$$pids $$!"; \
 	done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do \
@@ -61,16 +78,16 @@ test: logic layout
 	exit $$status
 
 # Main job: the whole filter's response at the typical corner
-ac: logic layout
+ac: logic layout pex
 	signoff sim signoff/virbiq.toml ac --corner tt
 
 # VCE of every npn13G2 at every corner, the vce_max row alone
-vce: logic layout
+vce: logic layout pex
 	signoff sim signoff/virbiq.toml vce --at code=0,1,4,31
 
 # Corner crossings outside CI: the shortest benches at the corners that the
 # ranges allow beyond the three of the sign-off, recorded in the review log
-crossings: logic layout
+crossings: logic layout pex
 	for corner in fast_hot_low passive_slow passive_fast; do \
 		signoff sim crossings/virbiq_crossings.toml ac --corner $$corner || exit 1; \
 	done

@@ -12,10 +12,6 @@ vclk   clks  0     0
 iip    0     inp   0
 iin    0     inn   0
 
-* Sparse, not the configuration's KLU: KLU has no absolute pivot tolerance,
-* and with it one sample of thirty found no operating point (singular at xr).
-.options sparse
-
 .control
 set num_threads=1
 save i(vop) i(von)

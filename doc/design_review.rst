@@ -436,8 +436,11 @@ corners beyond the three of the sign-off, with the extracted integrator
 core. slow_cold itself (ss, wcs, 3.0 V, -20 C) is a corner of every CI run.
 The first run (``make crossings``, revision 1be3b36) used Sparse; the
 second (``signoff sim crossings/virbiq_crossings.toml ac --at
-code=4,12,31``, revision b21230c) used KLU (failure log, note 40). The table below gives the three rows of the bench, each the
-worst of codes 4, 12 and 31, from the second run where it ended.
+code=4,12,31``, revision b21230c) used KLU (failure log, note 40). A
+third run repeated passive_fast with KLU once the extracted HBTs ran with
+self-heating off (failure log, note 43). The table below gives the three
+rows of the bench, each the worst of codes 4, 12 and 31, from the second
+run, and from the third for passive_fast.
 
 .. list-table::
    :header-rows: 1
@@ -456,8 +459,7 @@ worst of codes 4, 12 and 31, from the second run where it ended.
      - 0.16 dB (code 12)
    * - passive_fast (MOS ss, HBT wcs, res and cap bcs, 3.3 V, 27 C)
      - 511.1 kHz
-     - -0.44 dB (code 12); code 4 no figure with KLU, -1.10 dB with
-       Sparse, missed
+     - -1.10 dB (code 4), missed
      - 0.61 dB (code 31)
 
 Peaking holds at the three crossings (the earliest run of this section
@@ -467,7 +469,8 @@ Sparse, ended and met its rows. One case is open and listed in
 signoff/pending. At passive_fast and code 4 the Sparse run read a DC gain
 0.1 dB past its limit: the wcs HBTs have the lowest beta, and the second
 readout's base current loads x most at the lowest current (review log
-section 7). The KLU run of that case found no operating point in 12
-minutes (gmin and source stepping failed, then the transient operating
-point stalled on a singular matrix at the vct link resistor) and was
-stopped. The other benches were not run at the crossings.
+section 7). The second run's KLU run of that case found no operating
+point in 12 minutes; the third ended all three codes in 23 s to 35 s each
+and read the same -1.10 dB at code 4, f-3dB 511.1 kHz at code 12 and
+peaking 0.61 dB at code 31. The other benches were not run at the
+crossings.

@@ -561,3 +561,47 @@ Sparse; sample 19 had found no operating point with KLU at 1e-12 S.
 each of codes 12 and 1) then found no operating point in four samples
 (samples 4, 11 and 14 of code 12 and sample 9 of code 1), so the offset
 bench keeps Sparse, and its run time stays in signoff/pending (bench_cpu).
+
+43 Self-heating on in the extracted integrators
+===============================================
+
+Magic writes each npn13G2 of INT1 and INT2 as ``npn13g2 nx=1`` and drops
+the schematic's selft=0, so the kit's self-heating network came back on all
+4,864 extracted units. That is behind the NaN in the temperature limiting
+(notes 38 to 40), Sparse's long gmin stepping in the offset bench and
+KLU's missed operating points there (notes 34 and 42). At 20 nA a unit
+the heating is far below a millikelvin, so the schematic's setting holds
+for the drawn devices too. ``make pex`` now runs ``signoff extract`` on the
+two integrators and sets selft=0 on each npn13G2 of Magic's netlist
+(layout/pex_selft.py), and the whole filter's configuration simulates those
+netlists (its cells' ``extracted`` key), which the command checks against
+the schematic and against Magic's capacitance. Copies of the CI decks of
+revision 2720f28 with that change alone: the offset samples that had
+failed with KLU (4, 11, 14 and 19 of code 12, 9 of code 1) and the
+slowest with Sparse (17 of code 12, 981 s) ended in 35 s to 46 s with
+KLU and read the Sparse figures to four digits. ``signoff sim`` of the
+offset bench at tt (60 runs, KLU) then took 2,459 s in all, at most 61 s
+a run, and read offset -444.1 nA and offset_code1 -359.0 nA, as in CI. The
+offset bench no longer selects Sparse.
+
+44 Newton iterations, not steps, cost the vce runs
+==================================================
+
+Fifth attempt at the vce runs' cost, run on copies of the CI deck at tt and
+code 31 outside CI. Self-heating off in the extracted HBTs (note 43) alone:
+8.25 us in 306 s, against 8.5 us in 396 s before, so about the same rate.
+A looser relative tolerance (1e-3): 9.4 us in 7.5 minutes, most of it
+after the power-on release near 6.5 us. A design
+change to the DAC, a boost on its gate line (a small replica of the units
+sets the level, a sense device on ug against a 1.25 x mirror raises a gate
+k, and a 25 uA sink pulls ug down while k is high, off in hold): k rose at
+7.5 us and vdd - ug grew from 0.30 V to 0.60 V between 8 and 9 us, but the
+run to 9 us still took 380 s, with 779 time points (223 rejected) and
+14,689 Newton iterations, 19 a point; loading the devices of the 62,277
+equations took 304 s of it. With an iteration limit of 10 or 25 a point
+the counts were the same; with a charge tolerance of 1e-14 the run took
+496 points and 14,928 iterations in the same time. The same deck with the
+boost reached 14.4 us in 35 minutes. So what costs the time after the
+release is Newton's iterations at each point, whatever the step and the
+gate line do, and which devices need them was not found. The boost and the
+tolerance changes were not kept; vce_max stays in signoff/pending.

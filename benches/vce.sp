@@ -3,22 +3,35 @@ virbiq vce: worst VCE of every npn13G2 through power-up, code 0 and pd
 .param code=31 vdd=3.3 vddd=1.2
 .include harness.inc
 
-* Supplies and code pins ramp together in 10 us with pd low. The code steps
-* to 0 at 35 us and back at 45 us, pd is high from 60 us to 75 us.
+* Three phases, each its own run of 30 us. Phase 1: supplies and code
+* pins ramp together in 10 us with pd low. Phase 2: powered from the
+* operating point at the code, which steps to 0 at 2 us and back at 12 us.
+* Phase 3: the same, with pd high from 2 us to 12 us instead.
+.param phase=1
+.param p1={(phase-2)*(phase-3)/2} p2={(phase-1)*(3-phase)} p3={(phase-1)*(phase-2)/2}
+.param held={1-p1}
 .param bit4={vddd*(floor(code/16)-2*floor(code/32))}
 .param bit3={vddd*(floor(code/8)-2*floor(code/16))}
 .param bit2={vddd*(floor(code/4)-2*floor(code/8))}
 .param bit1={vddd*(floor(code/2)-2*floor(code/4))}
 .param bit0={vddd*(code-2*floor(code/2))}
 
-vdd    vdd   0     pwl(0 0 10u {vdd})
-vddd   vddd  0     pwl(0 0 10u {vddd})
-vc4    c4s   0     pwl(0 0 10u {bit4} 35u {bit4} 35.1u 0 45u 0 45.1u {bit4})
-vc3    c3s   0     pwl(0 0 10u {bit3} 35u {bit3} 35.1u 0 45u 0 45.1u {bit3})
-vc2    c2s   0     pwl(0 0 10u {bit2} 35u {bit2} 35.1u 0 45u 0 45.1u {bit2})
-vc1    c1s   0     pwl(0 0 10u {bit1} 35u {bit1} 35.1u 0 45u 0 45.1u {bit1})
-vc0    c0s   0     pwl(0 0 10u {bit0} 35u {bit0} 35.1u 0 45u 0 45.1u {bit0})
-vpd    pds   0     pwl(0 0 60u 0 60.1u {vddd} 75u {vddd} 75.1u 0)
+* supplies
+vdd    vdd   0     pwl(0 {held*vdd}  10u {vdd})
+vddd   vddd  0     pwl(0 {held*vddd} 10u {vddd})
+
+* code pins, a ramp and a step in series
+vc4    c4s   c4r   pwl(0 {held*bit4} 10u {bit4})
+vc3    c3s   c3r   pwl(0 {held*bit3} 10u {bit3})
+vc2    c2s   c2r   pwl(0 {held*bit2} 10u {bit2})
+vc1    c1s   c1r   pwl(0 {held*bit1} 10u {bit1})
+vc0    c0s   c0r   pwl(0 {held*bit0} 10u {bit0})
+vs4    c4r   0     pwl(0 0 2u 0 2.1u {-p2*bit4} 12u {-p2*bit4} 12.1u 0)
+vs3    c3r   0     pwl(0 0 2u 0 2.1u {-p2*bit3} 12u {-p2*bit3} 12.1u 0)
+vs2    c2r   0     pwl(0 0 2u 0 2.1u {-p2*bit2} 12u {-p2*bit2} 12.1u 0)
+vs1    c1r   0     pwl(0 0 2u 0 2.1u {-p2*bit1} 12u {-p2*bit1} 12.1u 0)
+vs0    c0r   0     pwl(0 0 2u 0 2.1u {-p2*bit0} 12u {-p2*bit0} 12.1u 0)
+vpd    pds   0     pwl(0 0 2u 0 2.1u {p3*vddd} 12u {p3*vddd} 12.1u 0)
 vte    tes   0     0
 vclk   clks  0     0
 iip    0     inp   0
@@ -37,10 +50,10 @@ save v(xdut.xint2.csp) v(xdut.xint2.csn)
 save v(xdut.qa) v(xdut.qb) v(xdut.qc) v(xdut.xqfb.clq) v(xdut.xout.cop) v(xdut.xout.con)
 save v(xdut.holdh)
 
-* Budget: a run stops after 600 time points, about ten minutes on one
-* core where the power-on precharge is slow, and then prints no figure.
-stop after 600
-tran 200n 105u 0 200n
+* Budget: a run stops after 3,000 time points, under ten minutes on one
+* core, and then prints no figure.
+stop after 3000
+tran 200n 30u 0 200n
 let tend = time[length(time)-1]
 
 * VCE of each distinct collector and emitter pair
@@ -89,7 +102,7 @@ foreach pair vce_qco vce_qt2 vce_qt1 vce_pre vce_det vce_logp vce_logn vce_lsup 
     set worst = $pair
   end
 end
-if tend < 104.9e-6
+if tend < 29.9e-6
   echo "stopped by the time-point budget at $&tend s, so no figure"
 else
   echo "worst pair $worst"

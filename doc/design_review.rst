@@ -41,11 +41,9 @@ revision.
        I, pulled to vss in hold (pd or code 0). The sink-loop follower of
        INT1 and the I_LQ branch of QFB take the same gate, and the output
        cascode gate is pulled to vss in hold.
-     - Bench vce, run by ``make vce`` at codes 0, 1, 4 and 31 and every
-       corner: worst VCE of every cascoded HBT through a supply ramp, a step
-       to code 0 and back, and a pd pulse. It is not a CI row yet, because
-       some of its runs stop with a time step too small at the hold steps.
-       Its results are in section 4.
+     - Bench vce, row vce_max in CI at codes 0, 1 and 31 and every
+       corner: worst VCE of every npn13G2 through a supply ramp, a step to
+       code 0 and back, and a pd pulse (section 4).
    * - 3
      - tt, 30 samples: the level shifts that carry the copies of I into
        INT1 are in the DC loop, so N = 12 junctions, not 8.
@@ -88,8 +86,8 @@ revision.
      - minor
      - Code 0 is no filter setting. Hold (pd or code 0) now also precharges
        the state nodes, so the output stays defined.
-     - Bench vce steps from code 0 to codes 1, 4 and 31 and prints VCE; a
-       recovery figure is not printed yet.
+     - Bench vce steps to code 0 and back at codes 1 and 31 and prints
+       VCE; row recovery_code0 prints the recovery time.
 
 2 Cases of the second reading
 =============================
@@ -140,18 +138,21 @@ they get the same reading.
 ======================
 
 The vce bench is the project row vce_max, run in CI at every corner and
-at codes 0, 1, 4 and 31. It ramps the supplies in 10 us with the code set
-and pd low, steps to code 0 at 35 us and back at 45 us, and pulses pd from
-60 us to 75 us, and it reads VCE on every distinct collector and emitter
-pair, so every instance of each array is covered. The first cut's sweep
-(``make vce``), which read 1.62 V at tt and 1.65 V at slow_cold on the
-output transistors during the supply ramp, is superseded: the power-on hold
-of the bias block keeps hold asserted until a detector at the precharge
-level sees every state node up, and a boost of about 5 X into the
-precharge until ready brings the state nodes up in about 3 us instead of
-13 us. The runs still cannot reach their end within the bench budget of
-600 time points (failure notes 33 and 36), so the row has no figure and is
-listed in signoff/pending.
+at codes 0, 1 and 31 (codes 1 and 31 bound the tuning current, code 0 is
+the hold). Each code runs three phases of 30 us: the supplies and code
+pins ramp together in 10 us with pd low; from the operating point at the
+code, a step to code 0 at 2 us and back at 12 us; and from the same
+point, pd high from 2 us to 12 us. It reads VCE on every distinct
+collector and emitter pair, so every instance of each array is covered.
+The first cut's sweep (``make vce``), which read 1.62 V at tt and 1.65 V
+at slow_cold on the output transistors during the supply ramp, is
+superseded: the power-on hold of the bias block keeps hold asserted until
+a detector at the precharge level sees every state node up, and a boost of
+about 5 X into the precharge until ready brings the state nodes up in
+about 3 us instead of 13 us. The runs reach their end since the test
+logic no longer stalls KLU after the supply ramp (failure notes 45 and
+46); copies of the deck at fast_hot and slow_cold read at most 1.27 V
+(fast_hot, code 1, pd pulse), and the README gives the CI figure.
 
 5 Findings on the first whole circuit
 =====================================
@@ -199,7 +200,7 @@ table unless the entry names another run.
        HBT VCE 1.62 V and 1.65 V.
      - serious
      - See section 6 and the power-on hold of the bias block.
-     - Row vce_max (bench vce), every corner, codes 0, 1, 4 and 31.
+     - Row vce_max (bench vce), every corner, codes 0, 1 and 31.
    * - R4
      - testmode: the AC fit was taken with test_en high and the counter
        unreset.

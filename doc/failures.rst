@@ -605,3 +605,42 @@ boost reached 14.4 us in 35 minutes. So what costs the time after the
 release is Newton's iterations at each point, whatever the step and the
 gate line do, and which devices need them was not found. The boost and the
 tolerance changes were not kept; vce_max stays in signoff/pending.
+
+45 KLU stalls on the test logic's reset synchroniser after a vddd ramp
+======================================================================
+
+The vce runs' cost after the power-on release (notes 33, 36, 41 and 44)
+came from the test logic. A copy of the vce deck at tt and code 31 with the
+test logic replaced by two 0 V sources on sq and test_on reached 9 us in
+48 s with 1,989 Newton iterations, against 380 s and 14,689 iterations
+with it; with the logic's outputs left unloaded it was as slow as with the
+logic. The logic alone, with vddd ramped from 0 to 1.2 V in 10 us and
+12 us simulated, took 31,575 iterations for 894 time points with KLU, 559
+for 195 with Sparse, 254 with vddd held at 1.2 V and 289 with the ramp
+starting at 0.4 V; the first synchroniser flop's slave node then rang by
+about 3 mV from point to point. A larger gmin, a 1 nS shunt on every node,
+100 MOhm on every inner node of the kit cells, trapezoidal integration
+and other iteration or charge limits left it as slow. The nor2b and the
+two synchroniser flops alone reproduce it (33,949 iterations); without the
+first flop they take 413, and with sync[0] fed to the second flop through
+an and2 with test_en, or through two inverters, 362 and 376. The second
+stage of the synchroniser now loads sync[0] & test_en, which is the same
+value whenever the reset is released, so the logic's function is
+unchanged. The logic alone then took 425 iterations for 156 points, and
+copies of the old vce deck with the new netlist ran at about 10 us a
+minute after the release, where they had run at 0.2 to 0.4 us a minute.
+
+46 The vce bench split into three runs
+======================================
+
+With the logic fixed (note 45), copies of the 105 us vce deck with a
+3,000-point budget still stopped at 60 to 75 us after 400 to 474 s (tt
+code 31, slow_cold code 1, fast_hot code 4): each event (the supply ramp
+and release, the step into code 0 and out of it, pd high and low) cost
+about 500 points at about 3 iterations a point. The bench is now three
+runs of 30 us each (phase 1: supply ramp; phase 2: code 0 from 2 us to
+12 us; phase 3: pd high from 2 us to 12 us, both from the operating
+point at the code), with the same 3,000-point budget, and the row runs
+codes 0, 1 and 31, which bound the tuning current and the hold, in place
+of 0, 1, 4 and 31. A looser relative tolerance (1e-3) was tried and
+stopped the run with a time step too small at the code step.

@@ -18,10 +18,13 @@ module virbiq_testctl (
 
     // Reset synchroniser
     // The data inputs take live nets rather than constants, so that no tie
-    // cell is synthesised. Its floating inner node stalls ngspice.
+    // cell is synthesised. Its floating inner node stalls ngspice. The
+    // second stage takes sync[0] & test_en, the same value whenever the
+    // reset is released: with sync[0] wired straight to it, KLU needed about
+    // 35 Newton iterations a time point after a vddd ramp (failure log).
     always_ff @(posedge clk_test or negedge reset_n_pin)
         if (!reset_n_pin) sync <= 2'b00;
-        else              sync <= {sync[0], reset_n_pin};
+        else              sync <= {sync[0] & test_en, reset_n_pin};
 
     // Divide by 8: sq changes every fourth clock, 4 us half periods at a
     // 1 MHz tester clock, so the step at code 12 settles within one half

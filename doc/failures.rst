@@ -644,3 +644,22 @@ point at the code), with the same 3,000-point budget, and the row runs
 codes 0, 1 and 31, which bound the tuning current and the hold, in place
 of 0, 1, 4 and 31. A looser relative tolerance (1e-3) was tried and
 stopped the run with a time step too small at the code step.
+
+47 The excess delay of step_f0, measured by node
+================================================
+
+To pick the next change against step_f0 (notes 24 and 37), a copy of the
+ac deck of revision 2720f28 at tt and code 12 (extracted core, self-heating
+off) saved the internal nodes, and the delay of each stage was read from
+its phase at 10 to 40 kHz. Outside the loop: the input node 23.4 ns
+(about 5.4 pF on the input diodes at X, 2 pF of it the source), INT1's
+u level shift 16.5 ns, and the output stage 26.2 ns, of which 16.7 ns is
+the output arrays' collector node (about 3 pF if the output cascode runs
+at X in weak inversion) and about 8 ns the test pad node; 66 ns in all,
+which
+the delay model of note 24 puts at 8 to 11 % between the two readings.
+Inside the loop the x replica lags x by 34.6 ns. No single stage carries
+enough to close the row; the largest that a change can reach is the
+collector node, where a regulated output cascode would take most of its
+16.7 ns. That change was not run; it touches the output's hold and VCE,
+and step_f0 stays in signoff/pending with two design changes run.

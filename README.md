@@ -44,15 +44,17 @@ SystemVerilog in `logic/`, synthesised onto sg13g2_stdcell by `make logic`.
 ## 2 Results
 
 The following table gives the figures of the run `bash .ci/run` in a fresh
-clone of revision 36bc42a with an empty HOME (started at 22:11 UTC on 8
-cores, 48 minutes in all, exit 0). Each figure is the worst over the
+clone of revision a291f1f with an empty HOME (started at 05:11 UTC on 8
+cores, 53 minutes in all, exit 0). Each figure is the worst over the
 corners that its row names. Every bench simulates the whole filter with
 INT1 and INT2 extracted from their drawn layout (capacitance only) and
 every other block as schematic, with junction areas and estimated wire
-loads; the Source column says so as "extracted core". There is no model
-yet. Both configurations ended in SIGNOFF OPEN: every item that failed is
-listed in `signoff/pending`. The planted output-array fault was caught by
-gain_dc.
+loads; the Source column says so as "extracted core". The extracted
+netlists are Magic's, with selft=0 set again on each npn13G2 by `make pex`
+as in the schematic (failure log, note 43). There is no model yet. Both
+configurations ended in SIGNOFF OPEN: every item that failed is listed in
+`signoff/pending`. The planted output-array fault was caught by gain_dc
+(-1.82 dB to -1.13 dB over the nine runs).
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -63,8 +65,8 @@ gain_dc.
 | DC gain, codes 4, 12, 31 (gain_dc) | -1 to 1 dB | -0.80 dB | slow_cold, code 4 | extracted core | met |
 | Passband peaking, codes 4, 12, 31 (peaking) | at most 1 dB | 0.37 dB | fast_hot, code 31 | extracted core | met |
 | Input-referred noise, code 12 (noise) | at most 10 nA | 9.16 nA | fast_hot | extracted core | met |
-| Offset, 3 sigma of 30 samples (offset) | -500 to 500 nA | -444.1 nA | tt | extracted core | met |
-| Offset at code 1 (offset_code1) | -500 to 500 nA | -359.0 nA | tt | extracted core | met |
+| Offset, 3 sigma of 30 samples (offset) | -500 to 500 nA | 432.1 nA | tt | extracted core | met |
+| Offset at code 1 (offset_code1) | -500 to 500 nA | 361.7 nA | tt | extracted core | met |
 | Supply current, code 31, 3.3 V (supply) | at most 250 uA | 204.5 uA | tt | extracted core | met |
 | THD, 8 uA peak, 20 kHz (thd, stretch) | at most -50 dBc | -59.7 dBc | tt | extracted core | met |
 | Step gain less AC DC gain (step_gain) | -0.5 to 0.5 dB | -0.27 dB | slow_cold | extracted core | met |
@@ -73,7 +75,7 @@ gain_dc.
 | pd release to 2 %, code 4 (startup) | at most 100 us | 25.1 us | slow_cold | extracted core | met |
 | R_path read with the bypass closed, ratio (cal_bypass_closed) | at most 0.8 | 0.54 | fast_hot | extracted core | met |
 | Noise added by the output sensing (sense_noise) | at most 0.5 nA | 0.016 nA | fast_hot | no circuit (sensing only) | met |
-| Worst VCE of every npn13G2, codes 0, 1, 4, 31 (vce_max) | at most 1.5 V | not measured: every run stops at its 600-point budget | every corner | extracted core | missed, pending |
+| Worst VCE of every npn13G2, codes 0, 1, 31, three phases (vce_max) | at most 1.5 V | 1.32 V | slow_cold, code 31, supply ramp | extracted core | met |
 | Code 0 to code 12 recovery (recovery_code0) | at most 100 us | 13.4 us | slow_cold | extracted core | met |
 | Model f-3dB against transistors (model_f3db) | -3 to 3 % | | | | not built, pending |
 | Logic bench, reset test, flow rows | | | | | not built, pending |
@@ -88,13 +90,18 @@ with a reason that starts with 'tool:', since signoff fails that row while
 any other block of the bench has no layout. That configuration ended
 SIGNOFF OPEN.
 
-CI took 48 minutes on 8 cores, against the 30 minutes aimed at. The
-offset bench is the largest part: its 60 runs (Sparse) took 7,848 s in
-all, 105 s at the median, and sample 17 of code 12 took 1,153 s. The
-testmode runs took 2,052 s for the three corners (719 s at slow_cold),
-the vce runs 1,889 s for twelve, each stopped at its budget, and the
-startup runs 1,326 s for three. These are listed in `signoff/pending`
-(bench_cpu).
+The offset figures moved from -444.1 nA and -359.0 nA in the CI of
+revision 36bc42a: the test logic gained one cell (failure log, note 45),
+which shifts the mismatch draw of every sample.
+
+CI took 53 minutes on 8 cores, against the 30 minutes aimed at: 6.5
+minutes to build and extract the integrators for `make pex`, 5 for the
+configuration's own extraction, 35 for the benches and 6 for the planted
+fault. The benches took 16,079 s of CPU in all. The vce runs are the
+largest part, 6,388 s for 27 runs of at most 384 s; then the offset bench
+(60 runs, KLU, 2,706 s, at most 73 s a run), the testmode runs (2,049 s;
+703 s at slow_cold, over 10 minutes on one core) and the startup runs
+(1,312 s). These are listed in `signoff/pending` (bench_cpu).
 
 ## 3 Tools
 
@@ -114,12 +121,14 @@ netlist first):
     make ac
 
 Draw the integrator core into `build/layout/` and its picture into
-`doc/virbiq_core.png`:
+`doc/virbiq_core.png`, and write the extracted integrators that the whole
+filter's benches simulate into `build/pex/`:
 
     make layout core-png
+    make pex
 
-Run the offset sensitivity (about 40 minutes on two cores), the corner
-crossings and the VCE sweep outside CI:
+Run the offset sensitivity (about 40 minutes on two cores) and the corner
+crossings outside CI, and the vce_max row alone:
 
     make sens
     make crossings

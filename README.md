@@ -91,8 +91,9 @@ any other block of the bench has no layout. That configuration ended
 SIGNOFF OPEN.
 
 The offset figures moved from -444.1 nA and -359.0 nA in the CI of
-revision 36bc42a: the test logic gained one cell (failure log, note 45),
-which shifts the mismatch draw of every sample.
+revision 0e17b29. The one circuit change between the two runs is an and2
+cell added to the test logic (failure log, note 45); why that moved the
+mismatch samples' figures was not traced. Both rows hold in both runs.
 
 CI took 53 minutes on 8 cores, against the 30 minutes aimed at: 6.5
 minutes to build and extract the integrators for `make pex`, 5 for the

@@ -8,19 +8,28 @@ BUILD    ?= build
 LIBERTY  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CELLS    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 NETLIST  := $(BUILD)/logic/virbiq_testctl.spice
+GATES    := $(BUILD)/logic/virbiq_testctl.v
 
-.PHONY: all logic layout pex core-png test ac vce crossings sens clean
+.PHONY: all logic logic-bench flow layout pex core-png test ac vce crossings sens clean
 
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: logic layout pex
 
-logic: $(NETLIST)
+logic: $(NETLIST) $(GATES)
 
-$(NETLIST): logic/virbiq_testctl.sv logic/synth.tcl
+$(NETLIST) $(GATES) &: logic/virbiq_testctl.sv logic/synth.tcl
 	mkdir -p $(@D)
-	SOURCE=logic/virbiq_testctl.sv LIBERTY=$(LIBERTY) CELLS=$(CELLS) NETLIST=$@ \
+	SOURCE=logic/virbiq_testctl.sv LIBERTY=$(LIBERTY) CELLS=$(CELLS) NETLIST=$(NETLIST) GATES=$(GATES) \
 		yosys -q -l $(BUILD)/logic/synth.log -c logic/synth.tcl
+
+# Testbench and reset test in Icarus, on the RTL and the gate netlist
+logic-bench: logic
+	bash logic/bench/run.sh
+
+# Test logic through the OpenROAD flow at the slow and fast corners
+flow:
+	bash flow/run.sh
 
 # -----------------------------------------------------------------------------
 # Integrator core layout

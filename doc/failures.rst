@@ -663,3 +663,30 @@ enough to close the row; the largest that a change can reach is the
 collector node, where a regulated output cascode would take most of its
 16.7 ns. That change was not run; it touches the output's hold and VCE,
 and step_f0 stays in signoff/pending with two design changes run.
+
+48 The gate netlist reads X in Icarus 12
+========================================
+
+The logic testbench on the synthesised gate netlist reported 186 failures
+and 224 unknown outputs with /usr/bin/iverilog (Icarus 12), with and without
+-gspecify. The kit's flip-flop models take D, CLK and RESET_B through the
+delayed nets of their $setuphold checks, which Icarus 12 leaves undriven.
+Icarus 13 drives them, and the bench script now refuses any version older
+than 13.
+
+49 The Verilog netlist reordered the SPICE netlist
+==================================================
+
+Writing the Verilog gate netlist straight after synthesis changed the
+instance order of the SPICE netlist that the analog benches simulate,
+because write_verilog sorts the design's cells. The synthesis script now
+saves the design before the power pins are added and writes the Verilog
+netlist last from that copy, and the SPICE netlist is byte for byte as
+before.
+
+50 The flow's power grid did not fit a 50 um core
+=================================================
+
+The first flow run of the test logic stopped in the power grid with
+PDN-0185 (insufficient width for the TopMetal1 straps) on a 50 um core.
+The core is now 100 um in a 140 um die, which the kit's stock grid fits.

@@ -96,5 +96,20 @@ crossings: logic layout pex
 sens: logic
 	python3 sens/sens.py --jobs $(or $(JOBS),2)
 
+# -----------------------------------------------------------------------------
+# Datasheet plots
+# -----------------------------------------------------------------------------
+
+.PHONY: plots
+
+PYTHON    ?= python3
+MODEL_CSV ?= $(BUILD)/model/sweep.csv
+
+# Runs ac and noise (about 6 minutes each) and testmode (about 13 minutes),
+# two at a time, and reuses a run that is newer than its inputs. The tuning
+# law fails while the model's sweep is missing.
+plots: logic layout pex core-png
+	$(PYTHON) -m plots --runs $(BUILD)/plots/run --out doc --model-csv $(MODEL_CSV)
+
 clean:
 	rm -rf $(BUILD)

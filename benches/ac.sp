@@ -16,8 +16,12 @@ iin    0     inn   dc 0 ac 0.5 180
 .control
 set num_threads=1
 save i(vop) i(von)
+set wr_singlescale
+set wr_vecnames
 ac dec 40 1k 20meg
-let hdb = db(i(vop) - i(von))
+let h = i(vop) - i(von)
+wrdata ac.dat h
+let hdb = db(h)
 meas ac gain_dc_db find hdb at=1k
 meas ac hmax max hdb
 let th = gain_dc_db - 3.0103

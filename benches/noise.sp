@@ -31,6 +31,9 @@ hsen   nsen  0     poly(2) vop von 0 1 -1
 set num_threads=1
 noise v(nsen) iip dec 40 1k 1meg
 setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise.dat onoise_spectrum
 let gain = onoise_spectrum[0]/inoise_spectrum[0]
 print gain
 set g = "$&gain"

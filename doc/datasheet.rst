@@ -1,0 +1,444 @@
+=====================
+virbiq datasheet
+=====================
+
+1 Description
+=============
+
+virbiq is a fully differential class-A log-domain Butterworth low-pass
+biquad on IHP SG13G2. It is the tunable anti-alias filter ahead of the ADC
+of a wearable bio-impedance and PPG front end. The input and output are
+differential currents. A 5-bit code sets the tuning current I in steps of
+I_REF/48, and the corner follows f0 = I/(2 pi nF VT C) with C = 32 pF on
+each state node, so f0 is proportional to the code. The reference current
+is PTAT, which holds the corner flat with temperature. Mirror ratios set
+the DC gain to 1 and Q to 0.7.
+
+Each half (p and n) is a complete single-ended log-domain biquad built from
+the state-variable prototype, and the halves share only their references.
+Every junction that sets the DC gain is an array of 288 written-out
+npn13G2 units, because the PDK draws an independent IS spread for each
+instance. A test mode steps the input with a known current and brings the
+output out on two pads, so that a tester reads the DC gain and f0 from the
+step response.
+
+The block diagram below shows one half.
+
+::
+
+    inp --> LOG --V_u--> INT1 --V_x--> INT2 --V_y--+--> OUT --> R_T --> outp
+             ^            ^  sink from y   ^  sink k I  |                |
+      X, I_T (test)       +-----------------------------+  QFB          tp
+    iref --> BIAS (X, I_T, I_EQ, I_LQ, cascode gates, precharge, hold)
+             DAC (I = code x iref/48)
+    code, pd, test_en --> CTRL (level shifters)
+    clk_test --> TESTCTL (divide by 8, test current enable)
+
+2 Pins
+======
+
+The pins of the top cell virbiq are listed in the following table. Every
+digital pin is 1.2 V CMOS in the vddd domain.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 72
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - Analog supply and ground
+   * - vddd
+     - supply
+     - Supply of the test logic and the digital pins
+   * - iref
+     - input
+     - PTAT reference current, 10 uA at 27 C, sourced into the pin
+   * - inp, inn
+     - input
+     - Signal currents, full scale 8 uA peak differential
+   * - outp, outn
+     - output
+     - Output currents X +/- i/2 sunk from the next stage, compliance
+       1.2 V to vdd - 0.6 V
+   * - tp, tn
+     - output
+     - Test pads at the inner ends of R_T. In test mode
+       V(tp) - V(tn) = -R_path (i_outp - i_outn), with R_path = R_T plus the
+       input resistance of the next stage.
+   * - code[4:0]
+     - input
+     - Tuning code. Code 0 stops the integrators and is no filter setting.
+   * - pd
+     - input
+     - Power-down, active high
+   * - test_en
+     - input
+     - Test mode, active high
+   * - clk_test
+     - input
+     - Tester clock, 1 MHz to 4 MHz
+
+3 Operating conditions
+======================
+
+The filter is specified over the ranges in the following table. The three
+sign-off corners take the ends of these ranges together with the PDK's
+process corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Condition
+     - slow_cold
+     - tt
+     - fast_hot
+   * - MOS process
+     - ss
+     - tt
+     - ff
+   * - Resistor, capacitor and HBT corners
+     - wcs
+     - typical
+     - bcs
+   * - vdd
+     - 3.0 V
+     - 3.3 V
+     - 3.6 V
+   * - vddd
+     - 1.08 V
+     - 1.2 V
+     - 1.32 V
+   * - Temperature
+     - -20 C
+     - 27 C
+     - 85 C
+
+The input path of every bench is a source of 5 MOhm and 2 pF, each output
+drives 1 kOhm and 1 pF at vdd/2, each test pad is loaded by 5 pF and
+100 MOhm, and iref comes from a PTAT source of 10 MOhm and 2 pF.
+
+4 Electrical characteristics
+============================
+
+Unless a row says otherwise, the figures come from the clean-clone CI run
+of revision a291f1f (``bash .ci/run``, exit 0). Each is the worst over the
+three corners. Every bench there simulates the whole filter with INT1 and
+INT2 extracted from their drawn layout (capacitance only) and every other
+block as schematic with junction areas and estimated wire loads, and the
+Source column calls this "extracted core". The model figures have not been
+run yet.
+
+The main characteristics are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 16 14 12
+
+   * - Parameter
+     - Limit
+     - Worst
+     - Where
+     - Source
+     - Status
+   * - Full-scale 20 kHz gain, tt
+     - -1 to 1 dB
+     - -0.25 dB
+     - tt
+     - extracted core
+     - met
+   * - Full-scale 20 kHz gain
+     - -1 to 1 dB
+     - -0.31 dB
+     - slow_cold
+     - extracted core
+     - met
+   * - f-3dB at code 12
+     - 384 to 576 kHz
+     - 426.9 kHz
+     - slow_cold
+     - extracted core
+     - met
+   * - f-3dB at code 31 over code 4
+     - at least 6.5
+     - 7.26
+     - fast_hot
+     - extracted core
+     - met
+   * - DC gain, codes 4, 12 and 31
+     - -1 to 1 dB
+     - -0.80 dB
+     - slow_cold, code 4
+     - extracted core
+     - met
+   * - Passband peaking, codes 4, 12 and 31
+     - at most 1 dB
+     - 0.37 dB
+     - fast_hot, code 31
+     - extracted core
+     - met
+   * - Input-referred noise, code 12, 1 kHz to 1 MHz
+     - at most 10 nA
+     - 9.16 nA
+     - fast_hot
+     - extracted core
+     - met
+   * - Supply current, code 31, 3.3 V
+     - at most 250 uA
+     - 204.5 uA
+     - tt
+     - extracted core
+     - met
+   * - THD, 8 uA peak, 20 kHz, code 12 (stretch)
+     - at most -50 dBc
+     - -59.7 dBc
+     - tt
+     - extracted core
+     - met
+   * - Ringing 10 us to 20 us after a step, code 31
+     - at most 40 nA
+     - 0.018 nA
+     - slow_cold
+     - extracted core
+     - met
+   * - Model f-3dB less transistor f-3dB
+     - -3 to 3 %
+     - see section 5
+     -
+     - model
+     - not yet run
+
+The f-3dB at code 12 read 469.1 kHz at tt and 519.0 kHz at fast_hot in the
+same run. The AC response at the typical corner is shown in the figure
+below.
+
+.. figure:: virbiq_ac.png
+
+   AC response at tt, codes 1, 4, 12 and 31, extracted core, from
+   ``signoff sim signoff/virbiq.toml ac --corner tt --at code=1,4,12,31``
+   on revision f825fd2.
+
+5 Tuning law
+============
+
+The corner is proportional to the code, with I = code x I_REF/48. The
+following table gives the ac bench at tt on revision f825fd2 (command as in
+section 4, extracted core). The model sweeps every code from 1 to 31 at each
+corner, and its figures are not yet run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 18 18 18 18 18
+
+   * - Code
+     - f-3dB
+     - DC gain
+     - Peaking
+     - Model f-3dB
+     - Source
+   * - 1
+     - 38.15 kHz
+     - -2.42 dB
+     - 0 dB
+     - not yet run
+     - extracted core
+   * - 4
+     - 156.5 kHz
+     - -0.66 dB
+     - 0.14 dB
+     - not yet run
+     - extracted core
+   * - 12
+     - 469.1 kHz
+     - -0.26 dB
+     - 0.27 dB
+     - not yet run
+     - extracted core
+   * - 31
+     - 1138.3 kHz
+     - -0.14 dB
+     - 0.32 dB
+     - not yet run
+     - extracted core
+
+The ratio of code 31 to code 4 is 7.27 at tt, against 7.75 for an ideal
+law. The DC gain falls at low codes because the readouts of INT1 and the
+output cell draw base currents from the state nodes that do not scale with
+I. At code 1 this gives -2.42 dB at tt, outside the 1 dB that the rows at
+codes 4, 12 and 31 hold, and code 1 is therefore the least accurate valid
+setting.
+
+6 Noise
+=======
+
+The noise bench runs .noise on the whole filter and senses the output
+currents through noiseless elements, so the next stage's input resistance
+adds nothing. The output spectrum is integrated from 1 kHz to 1 MHz and
+divided by the DC gain. The worst corner is fast_hot, where the figure is
+9.16 nA rms against the specification's 10 nA, both in the CI of revision
+a291f1f and in the run of the figure below on revision f825fd2 (8.97 nA at
+the output, DC gain 0.978). The output sensing itself adds 0.016 nA at
+fast_hot in that CI run.
+
+.. figure:: virbiq_noise.png
+
+   Output noise density at fast_hot, code 12, extracted core, from
+   ``signoff sim signoff/virbiq.toml noise --corner fast_hot --at code=12``
+   on revision f825fd2.
+
+7 Offset
+========
+
+The differential output offset is untrimmed. It is judged on 30 fixed-seed
+mismatch samples at tt, as 3 sigma about the mean. The figures of the CI of
+revision a291f1f are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 18 30
+
+   * - Parameter
+     - Limit
+     - 3 sigma
+     - Source
+   * - Offset, code 12
+     - -500 to 500 nA
+     - 432.1 nA
+     - extracted core
+   * - Offset, code 1
+     - -500 to 500 nA
+     - 361.7 nA
+     - extracted core
+
+In the CI of revision 0e17b29 the same rows read -444.1 nA and -359.0 nA.
+The one circuit change between the two runs is a cell added to the test
+logic, and the cause of the move was not traced.
+
+8 Test mode
+===========
+
+With test_en high the bypass switches of R_T open and the test logic divides
+clk_test by 8 into the square wave sq. The test current I_T steps the input
+by 8 uA at 300 K, steered into inp while sq is high and into inn while it is
+low. The tester first forces 10 uA into tp and out of tn with pd and test_en
+high to read R_path, then divides the step at the pads by R_path and by the
+step current. f0 follows from the time to peak and the overshoot, and the
+settled step gives the DC gain.
+
+The results at code 12 are given in the following table. The step_f0 row is
+not met, and it stays open with its best figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 14 20
+
+   * - Parameter
+     - Limit
+     - Worst
+     - Where
+     - Status
+   * - Step gain less AC DC gain
+     - -0.5 to 0.5 dB
+     - -0.27 dB
+     - slow_cold
+     - met
+   * - Step f0 less AC-fitted f0
+     - -5 to 5 %
+     - +11.24 %
+     - fast_hot
+     - not met
+   * - R_path read with the bypass closed, ratio
+     - at most 0.8
+     - 0.54
+     - fast_hot
+     - met
+
+These figures come from the CI of revision a291f1f on the extracted core.
+step_f0 read +10.6 % to +11.2 % at the three corners. The AC response
+carries excess delay from the arrays' nodes, about 66 ns of it outside the
+loop, and this bends the AC fit's f0 more than the step's. Two design
+changes did not close the row. The run of the figure below read R_path
+2996.8 Ohm, step f0 381.7 kHz against an AC-fitted f0 of 343.8 kHz
+(+11.02 %), and a step gain of -0.44 dB against an AC DC gain of -0.26 dB.
+
+.. figure:: virbiq_step.png
+
+   Test-mode step at tt, code 12, extracted core, from
+   ``signoff sim signoff/virbiq.toml testmode --corner tt`` on revision
+   f825fd2, read by the measurement of the testmode bench.
+
+9 Power-down and start-up
+=========================
+
+With pd high every bias current stops, the test logic is reset and each
+state node is precharged to a replica of its operating level, built at the
+arrays' density. After pd falls the filter settles instead of slewing the
+state capacitors. Code 0 removes the tuning current, so the output is not
+specified until a valid code returns. The supply current in power-down is
+not measured by any bench.
+
+The figures of the CI of revision a291f1f are given in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 16 14 14 16
+
+   * - Parameter
+     - Limit
+     - Worst
+     - Where
+     - Source
+   * - pd release to both outputs within 2 %, code 4
+     - at most 100 us
+     - 25.1 us
+     - slow_cold
+     - extracted core
+   * - Code 0 to code 12, both outputs within 2 %
+     - at most 100 us
+     - 13.4 us
+     - slow_cold
+     - extracted core
+   * - Worst VCE of every npn13G2, codes 0, 1 and 31, supply ramp, code 0
+       and pd pulse
+     - at most 1.5 V
+     - 1.32 V
+     - slow_cold, code 31, supply ramp
+     - extracted core
+
+10 Layout
+=========
+
+The drawn core is INT1 and INT2 with their cap_cmim capacitors and junction
+arrays, drawn by a klayout.db script with common-centroid HBT arrays. Magic
+extracts capacitance only. The figures of the core's own configuration in
+the CI of revision a291f1f are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Item
+     - virbiq_int1
+     - virbiq_int2
+   * - Area
+     - 0.267 mm2
+     - 0.187 mm2
+   * - LVS
+     - match
+     - match
+
+DRC reports one open item. The two integrators hold 4,864 npn13G2 emitters
+against the PDK's recommended limit of 4,000 a chip (rule npn13G2.bR), and
+the whole filter holds about 6,500. The offset rows need 288 units on each
+DC-path junction, and the noise and peaking rows need the replica of x at
+288 units a half, so the count can only fall with fewer DC-path junctions.
+The core's own f-3dB row at code 12 waits for a bench of INT1 and INT2
+alone.
+
+.. figure:: virbiq_core.png
+
+   The drawn integrator core, INT1 and INT2, from ``make core-png``.

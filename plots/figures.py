@@ -80,10 +80,12 @@ def test_step(record, path, window=(-1e-6, 4e-6)):
     axes.set_ylabel("V(tp) - V(tn) (mV)")
     axes.set_title(f"Test-mode step, tt, code 12, {SOURCE}", fontsize=10)
     axes.grid(True, alpha=0.3)
-    axes.text(0.97, 0.95,
-              f"time to peak {record['tp_us'] * 1e3:.0f} ns, overshoot {record['overshoot_pct']:.1f} %\n"
-              f"step f0 {record['f0_step_khz']:.1f} kHz, AC-fitted f0 {record['f0_fit_khz']:.1f} kHz "
-              f"({record['f0_err_pct']:+.2f} %)\n"
-              f"step gain {record['step_gain_db']:.2f} dB, AC DC gain {record['gain_dc_db']:.2f} dB",
-              transform=axes.transAxes, fontsize=8, ha="right", va="top")
+    axes.text(0.97, 0.6,
+              f"time to peak {record['tp_us'] * 1e3:.0f} ns\n"
+              f"overshoot {record['overshoot_pct']:.1f} %\n"
+              f"step f0 {record['f0_step_khz']:.1f} kHz\n"
+              f"AC-fitted f0 {record['f0_fit_khz']:.1f} kHz ({record['f0_err_pct']:+.2f} %)\n"
+              f"step gain {record['step_gain_db']:.2f} dB\n"
+              f"AC DC gain {record['gain_dc_db']:.2f} dB",
+              transform=axes.transAxes, fontsize=8, ha="right", va="center")
     save(figure, path)

@@ -15,10 +15,13 @@ LIMITS = ROOT / "signoff" / "virbiq.limits.toml"
 
 def noise_input_na(run, root):
     table = run.folder(root) / "spec" / "values.csv"
-    with open(table, newline="") as stream:
-        for row in csv.DictReader(stream):
-            if row["row"] == "noise":
-                return float(row["value"])
+    try:
+        with open(table, newline="") as stream:
+            for row in csv.DictReader(stream):
+                if row.get("row") == "noise":
+                    return float(row["value"])
+    except (OSError, KeyError, TypeError, ValueError, csv.Error) as error:
+        raise PlotError(f"{table}: cannot read the noise row ({error})") from None
     raise PlotError(f"{table}: no noise row")
 
 

@@ -108,8 +108,11 @@ largest part, 6,388 s for 27 runs of at most 384 s; then the offset bench
 
 The project needs these tools on PATH: `signoff` (the sign-off command),
 ngspice 45, Yosys with read_slang built in, KLayout (for the core layout),
-Magic and Netgen (which signoff runs for extraction and LVS), GNU make and
-Python 3 with venv.
+Magic and Netgen (which signoff runs for extraction and LVS), Icarus
+Verilog 13 (`iverilog`, `vvp`) for the test logic's testbench, OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`) for its
+flow, GNU make and Python 3 with venv. The Python packages (numpy, pytest
+and matplotlib for the plots) come from `requirements.txt`.
 The kit is IHP SG13G2 under `$PDK_ROOT` (default `/opt/pdk`). Only a
 `SIGNOFF PASS` verdict is signed off; `SIGNOFF OPEN` means that every
 failing item is listed in `signoff/pending`, which CI prints.
@@ -134,6 +137,24 @@ crossings outside CI, and the vce_max row alone:
     make sens
     make crossings
     make vce
+
+Run the test logic's testbench and reset test in Icarus, on the RTL and
+the gate netlist, and take it through the OpenROAD flow at the slow and
+fast corners:
+
+    make logic-bench
+    make flow
+
+Run the model at every code from 1 to 31 at each corner, with its block
+benches, and record it in `doc/model_sweep.md` (failures too):
+
+    make model-sweep
+
+Run the benches behind the datasheet's plots (ac at tt, noise at fast_hot,
+testmode at tt, two at a time, about 25 minutes) and draw them into
+`doc/`. The tuning law reads the model's sweep:
+
+    make plots
 
 Run the tests, as CI does: the measurement tests, then `signoff run` whole
 on every configuration in `signoff/`:

@@ -9,7 +9,7 @@ LIBERTY  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_ty
 CELLS    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 NETLIST  := $(BUILD)/logic/virbiq_testctl.spice
 
-.PHONY: all logic layout pex core-png test ac vce crossings sens clean
+.PHONY: all logic layout pex core-png test ac vce crossings sens model-sweep clean
 
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -95,6 +95,16 @@ crossings: logic layout pex
 # Offset sensitivity at tt with mismatch off, one perturbation a run
 sens: logic
 	python3 sens/sens.py --jobs $(or $(JOBS),2)
+
+# Model at every code and corner, recorded with its failures
+model-sweep: logic layout pex
+	mkdir -p $(BUILD)/model_sweep
+	for corner in tt slow_cold fast_hot; do \
+		signoff sim signoff/virbiq.toml model_sweep --corner $$corner || exit 1; \
+		cp $(BUILD)/signoff/virbiq.sim.model_sweep/spec/model_sweep/$$corner/sweep.json $(BUILD)/model_sweep/$$corner.json || exit 1; \
+	done
+	python3 -m model.sweep collect $(BUILD)/model_sweep/tt.json $(BUILD)/model_sweep/slow_cold.json \
+		$(BUILD)/model_sweep/fast_hot.json --out doc/model_sweep.md
 
 clean:
 	rm -rf $(BUILD)

@@ -1,0 +1,168 @@
+# =============================================================================
+# test_model.py  known answers of the filter model and its readers
+# =============================================================================
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import ModelError
+from model import netlist as nets
+from model import spice
+from model.biquad import Biquad, Parameters
+
+CASES = Path(__file__).parent / "cases"
+
+# Ideal junctions and currents: tau = C nVT / I = 1/(2 pi 100 kHz)
+NVT = 0.026
+TUNE = 1e-6
+CAP = TUNE / (2 * math.pi * 100e3 * NVT)
+
+
+def ideal(**changes):
+    values = dict(tune_a=TUNE, bias_a=6e-6, damping=math.sqrt(2), nvt_v=NVT,
+                  cap_x_f=CAP, cap_y_f=CAP, beta_state=1e12, beta_bias=1e12, early_v=1e12)
+    values.update(changes)
+    return Biquad(Parameters(**values))
+
+
+# -----------------------------------------------------------------------------
+# Equations
+# -----------------------------------------------------------------------------
+
+def test_butterworth():
+    model = ideal()
+    assert model.f0() == pytest.approx(100e3, rel=1e-9)
+    assert model.q() == pytest.approx(1 / math.sqrt(2), rel=1e-9)
+    assert model.f3db() == pytest.approx(100e3, rel=1e-6)
+    assert model.peaking_db() == pytest.approx(0, abs=1e-9)
+    assert model.gain_dc() == pytest.approx(1, rel=1e-9)
+
+
+def test_changed_q():
+    model = ideal(damping=1.0)
+    assert model.q() == pytest.approx(1.0, rel=1e-9)
+    assert model.peaking_db() == pytest.approx(1.249, abs=1e-3)
+    # f-3dB of Q = 1 is 1.272 f0
+    assert model.f3db() == pytest.approx(127.2e3, rel=1e-3)
+
+
+def test_capacitors_doubled():
+    model = ideal(cap_x_f=2 * CAP, cap_y_f=2 * CAP)
+    assert model.f3db() == pytest.approx(50e3, rel=1e-6)
+
+
+def test_capacitor_spread_moves_q_in_both_orders():
+    high = ideal(cap_x_f=CAP, cap_y_f=1.2 * CAP)
+    low = ideal(cap_x_f=1.2 * CAP, cap_y_f=CAP)
+    assert high.f0() == pytest.approx(low.f0(), rel=1e-9)
+    assert high.q() > 1 / math.sqrt(2) > low.q()
+
+
+def test_finite_beta_loses_gain():
+    # loss at x of 4 k X/(beta I), DC gain 1/(1 + loss_x k)
+    model = ideal(beta_state=500)
+    loss = 4 * math.sqrt(2) * 6e-6 / (500 * TUNE)
+    assert model.gain_dc() == pytest.approx(1 / (1 + loss * math.sqrt(2)), rel=1e-6)
+
+
+def test_lag_in_the_loop_raises_peaking_and_outside_does_not():
+    inside = ideal(tau_replica_s=100e-9)
+    outside = ideal(tau_output_s=100e-9)
+    assert inside.peaking_db() > 0.02
+    assert outside.peaking_db() == pytest.approx(0, abs=1e-9)
+    assert outside.f3db() < 100e3
+
+
+def test_step_settles_to_dc_gain_with_butterworth_overshoot():
+    model = ideal()
+    time = np.linspace(0, 50e-6, 20001)
+    step = model.step(time)
+    assert step[0] == pytest.approx(0, abs=1e-9)
+    assert step[-1] == pytest.approx(1, rel=1e-6)
+    assert step.max() == pytest.approx(1.0432, abs=1e-3)
+
+
+def test_noise_of_one_branch_set():
+    # every branch is shot noise, so the noise grows as the root of q
+    model = ideal()
+    assert 0 < model.noise_rms() < 1e-6
+    assert model.noise_rms(1e3, 1e6) > model.noise_rms(1e3, 1e5)
+
+
+@pytest.mark.parametrize("name, value", [
+    ("cap_x_f", 0.0), ("tune_a", -1e-6), ("damping", float("nan")),
+    ("beta_state", "500"), ("tau_input_s", -1e-9),
+])
+def test_bad_parameter_fails(name, value):
+    values = dict(tune_a=TUNE, bias_a=6e-6, damping=1.4, nvt_v=NVT, cap_x_f=CAP,
+                  cap_y_f=CAP, beta_state=500, beta_bias=500, early_v=100)
+    values[name] = value
+    with pytest.raises(ModelError):
+        Parameters(**values)
+
+
+def test_missing_and_unknown_parameters_fail():
+    with pytest.raises(ModelError, match="missing"):
+        Parameters.from_dict({"tune_a": TUNE})
+    values = dict(tune_a=TUNE, bias_a=6e-6, damping=1.4, nvt_v=NVT, cap_x_f=CAP,
+                  cap_y_f=CAP, beta_state=500, beta_bias=500, early_v=100, gain=2)
+    with pytest.raises(ModelError, match="unknown"):
+        Parameters.from_dict(values)
+
+
+# -----------------------------------------------------------------------------
+# ngspice output
+# -----------------------------------------------------------------------------
+
+def test_figures_read():
+    figures = spice.parse_file(CASES / "model_figures.log", ["tune_copy_ua", "damp_ua"])
+    assert figures["damp_ua"] / figures["tune_copy_ua"] == pytest.approx(1.5439, rel=1e-4)
+
+
+def test_missing_file_fails():
+    with pytest.raises(ModelError, match="no such file"):
+        spice.parse_file(CASES / "absent.log", ["tune_copy_ua"])
+
+
+@pytest.mark.parametrize("name", ["tune_sink_ua", "damp_ua", "bias_x_ua"])
+def test_garbled_or_missing_figure_fails(name):
+    with pytest.raises(ModelError):
+        spice.parse_file(CASES / "model_garbled.log", [name])
+
+
+# -----------------------------------------------------------------------------
+# Node capacitance
+# -----------------------------------------------------------------------------
+
+def test_node_load():
+    cells = nets.read_subcircuits((CASES / "model_cells.spice").read_text())
+    load = nets.node_load(cells, "cellone", "a")
+    assert load.fixed_f == pytest.approx(6e-15)
+    assert load.mim == {("10u", "10u"): 2}
+    assert dict(load.units) == {"base": 32, "diode": 1, "emitter": 1}
+
+
+def test_unknown_cell_or_node_fails():
+    cells = nets.read_subcircuits((CASES / "model_cells.spice").read_text())
+    with pytest.raises(ModelError):
+        nets.node_load(cells, "cellthree", "a")
+    with pytest.raises(ModelError):
+        nets.node_load(cells, "cellone", "z")
+
+
+@pytest.mark.parametrize("token, value", [("3f", 3e-15), ("1.5p", 1.5e-12), ("2meg", 2e6), ("7e-15", 7e-15)])
+def test_spice_numbers(token, value):
+    assert nets.number(token) == pytest.approx(value)
+
+
+def test_garbled_spice_number_fails():
+    with pytest.raises(ModelError):
+        nets.number("3ff")
+
+
+def test_coupling_between_halves_counts_twice():
+    cells = nets.read_subcircuits((CASES / "model_cells.spice").read_text())
+    assert nets.node_load(cells, "celltwo", "ap").fixed_f == pytest.approx(4e-15)

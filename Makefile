@@ -10,7 +10,7 @@ CELLS    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.
 NETLIST  := $(BUILD)/logic/virbiq_testctl.spice
 GATES    := $(BUILD)/logic/virbiq_testctl.v
 
-.PHONY: all logic logic-bench flow layout pex core-png test ac vce crossings sens clean
+.PHONY: all logic logic-bench flow layout pex core-png test ac vce crossings sens model-sweep clean
 
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -105,6 +105,20 @@ crossings: logic layout pex
 sens: logic
 	python3 sens/sens.py --jobs $(or $(JOBS),2)
 
+# Model at every code and corner, recorded with its failures. The sweep's
+# configuration adds its bench to the sign-off configuration, so that CI
+# does not run it.
+SWEEP    := $(BUILD)/model_sweep
+
+model-sweep: logic layout pex
+	mkdir -p $(SWEEP)
+	status=0; for corner in tt slow_cold fast_hot; do \
+		signoff sim model/virbiq_sweep.toml model_sweep --corner $$corner || status=1; \
+		cp $(BUILD)/signoff/virbiq_sweep.sim.model_sweep/spec/model_sweep/$$corner/sweep.json $(SWEEP)/$$corner.json || exit 1; \
+	done; \
+	python3 -m model.sweep collect $(SWEEP)/tt.json $(SWEEP)/slow_cold.json $(SWEEP)/fast_hot.json \
+		--out doc/model_sweep.md --csv $(SWEEP)/sweep.csv && exit $$status
+
 # -----------------------------------------------------------------------------
 # Datasheet plots
 # -----------------------------------------------------------------------------
@@ -112,7 +126,7 @@ sens: logic
 .PHONY: plots
 
 PYTHON    ?= python3
-MODEL_CSV ?= $(BUILD)/model/sweep.csv
+MODEL_CSV ?= $(SWEEP)/sweep.csv
 
 # Runs ac and noise (about 6 minutes each) and testmode (about 13 minutes),
 # two at a time, and reuses a run that is newer than its inputs. The tuning

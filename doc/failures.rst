@@ -690,3 +690,21 @@ before.
 The first flow run of the test logic stopped in the power grid with
 PDN-0185 (insufficient width for the TopMetal1 straps) on a 50 um core.
 The core is now 100 um in a 140 um die, which the kit's stock grid fits.
+
+51 The model's f-3dB falls short at high codes
+==============================================
+
+The first cut of the model (log-domain biquad with finite beta, Early
+voltage, capacitor spread, node lags and shot noise, parameters from the
+tuning and units block benches and the netlists' node capacitance) was
+run against the whole filter's ac bench at tt (`signoff sim
+signoff/virbiq.toml model --corner tt --at code=4,12,31` on revision
+54799d0). It read f-3dB -0.74 % off at code 4, -4.68 % at code 12 and
+-5.66 % at code 31, against the specification's 3 %. The model's Q is
+0.62 at code 12 and 0.56 at code 31, while the transistors peak by 0.27
+and 0.32 dB, which needs Q near 0.8. The lags inside the loop (the x
+replica chain, the y level shift and INT1's follower) raise Q as f0
+grows, and the model counts too little of them. Not yet mended; the next
+step is to take those lags from a block bench of the replica chain at the
+code rather than from the summed node capacitance, and the row stays in
+signoff/pending.

@@ -2,7 +2,6 @@
 # test_logic.py  tests of the logic and flow report readers
 # =============================================================================
 
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,16 +12,7 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError, flow, logic  # noqa: E402
-
-
-def command(module, *args):
-    return subprocess.run([sys.executable, "-m", f"measure.{module}", *map(str, args)],
-                          cwd=ROOT, capture_output=True, text=True, timeout=30)
-
-
-def figures(stdout):
-    pairs = (line.split(" = ") for line in stdout.splitlines())
-    return {name: float(value) for name, value in pairs}
+from commands import command, figures  # noqa: E402
 
 
 def timing(corner, setup, hold):

@@ -2,7 +2,6 @@
 # test_measure.py  known-answer and failure tests of the measurements
 # =============================================================================
 
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,6 +13,7 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError, acfit, step, testmode, thd, wrdata  # noqa: E402
+from commands import command, figures  # noqa: E402
 
 F0     = 480e3
 Q_BW   = 1 / np.sqrt(2)
@@ -85,16 +85,6 @@ def sine_run(harmonics, start, periods, freq=20e3, points=300, seed=2):
     junk = (time < start - period / 50) | (time > start + np.floor(periods) * period + period / 50)
     output = output + np.where(junk, 3e-6 * np.sin(5 * phase), 0)
     return time, output, source
-
-
-def command(module, *args):
-    return subprocess.run([sys.executable, "-m", f"measure.{module}", *map(str, args)],
-                          cwd=ROOT, capture_output=True, text=True, timeout=30)
-
-
-def figures(stdout):
-    pairs = (line.split(" = ") for line in stdout.splitlines())
-    return {name: float(value) for name, value in pairs}
 
 
 # -----------------------------------------------------------------------------

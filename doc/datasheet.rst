@@ -124,95 +124,84 @@ drives 1 kOhm and 1 pF at vdd/2, each test pad is loaded by 5 pF and
 4 Electrical characteristics
 ============================
 
-Unless a row says otherwise, the figures come from the clean-clone CI run
-of revision a291f1f (``bash .ci/run``, exit 0). Each is the worst over the
-three corners. Every bench there simulates the whole filter with INT1 and
-INT2 extracted from their drawn layout (capacitance only) and every other
-block as schematic with junction areas and estimated wire loads, and the
-Source column calls this "extracted core". The model figures have not been
-run yet.
+The figures of this section come from the clean-clone CI run of revision
+f9d2796 (``bash .ci/run``, exit 0, 41 minutes on 8 cores). Every bench
+there simulates the whole filter with INT1 and INT2 extracted from their
+drawn layout (capacitance only) and every other block as schematic with
+junction areas and estimated wire loads, which the tables call "extracted
+core". The model row compares the Python model, with its parameters fitted
+to block benches at the same corner, against the whole filter's AC in the
+same command. A blank cell is a row that the specification sets at the
+typical corner alone.
 
-The main characteristics are given in the following table.
+The main characteristics at the three sign-off corners are given in the
+following table. Every row but the model's is met at every corner.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 14 14 16 14 12
+   :widths: 34 16 14 14 14
 
    * - Parameter
      - Limit
-     - Worst
-     - Where
-     - Source
-     - Status
-   * - Full-scale 20 kHz gain, tt
-     - -1 to 1 dB
-     - -0.25 dB
+     - slow_cold
      - tt
-     - extracted core
-     - met
+     - fast_hot
    * - Full-scale 20 kHz gain
      - -1 to 1 dB
      - -0.31 dB
-     - slow_cold
-     - extracted core
-     - met
+     - -0.25 dB
+     - -0.19 dB
    * - f-3dB at code 12
      - 384 to 576 kHz
      - 426.9 kHz
-     - slow_cold
-     - extracted core
-     - met
+     - 469.1 kHz
+     - 518.9 kHz
    * - f-3dB at code 31 over code 4
      - at least 6.5
+     - 7.29
+     - 7.27
      - 7.26
-     - fast_hot
-     - extracted core
-     - met
-   * - DC gain, codes 4, 12 and 31
+   * - DC gain, worst of codes 4, 12 and 31
      - -1 to 1 dB
      - -0.80 dB
-     - slow_cold, code 4
-     - extracted core
-     - met
-   * - Passband peaking, codes 4, 12 and 31
+     - -0.66 dB
+     - -0.50 dB
+   * - Passband peaking, worst of codes 4, 12 and 31
      - at most 1 dB
+     - 0.31 dB
+     - 0.32 dB
      - 0.37 dB
-     - fast_hot, code 31
-     - extracted core
-     - met
    * - Input-referred noise, code 12, 1 kHz to 1 MHz
      - at most 10 nA
+     - 6.97 nA
+     - 7.99 nA
      - 9.16 nA
-     - fast_hot
-     - extracted core
-     - met
    * - Supply current, code 31, 3.3 V
      - at most 250 uA
+     -
      - 204.5 uA
-     - tt
-     - extracted core
-     - met
+     -
    * - THD, 8 uA peak, 20 kHz, code 12 (stretch)
      - at most -50 dBc
+     -
      - -59.7 dBc
-     - tt
-     - extracted core
-     - met
+     -
    * - Ringing 10 us to 20 us after a step, code 31
      - at most 40 nA
-     - 0.018 nA
-     - slow_cold
-     - extracted core
-     - met
-   * - Model f-3dB less transistor f-3dB
+     - 0.014 nA
+     - 0.003 nA
+     - 0.003 nA
+   * - Model f-3dB less transistor f-3dB, worst of codes 4, 12 and 31
      - -3 to 3 %
-     - see section 5
-     -
-     - model
-     - not yet run
+     - -5.78 %
+     - -5.66 %
+     - -5.42 %
 
-The f-3dB at code 12 read 469.1 kHz at tt and 519.0 kHz at fast_hot in the
-same run. The AC response at the typical corner is shown in the figure
+The model row is missed at codes 12 and 31 at every corner, by up to
+2.8 % past its limit, and stays open (section 5). The DC gain's worst case is code 4 at every corner, and the
+peaking's is code 31.
+
+The AC response at the typical corner is shown in the figure
 below.
 
 .. figure:: virbiq_ac.png
@@ -226,8 +215,9 @@ below.
 
 The corner is proportional to the code, with I = code x I_REF/48. The
 following table gives the ac bench at tt on revision f825fd2 (command as in
-section 4, extracted core). The model sweeps every code from 1 to 31 at each
-corner, and its figures are not yet run.
+section 4, extracted core) beside the model's sweep at tt (``make
+model-sweep``, runs made on revision 6695bcc, whose model and circuit are
+those of f9d2796).
 
 .. list-table::
    :header-rows: 1
@@ -243,26 +233,26 @@ corner, and its figures are not yet run.
      - 38.15 kHz
      - -2.42 dB
      - 0 dB
-     - not yet run
-     - extracted core
+     - 43.0 kHz
+     - extracted core and model
    * - 4
      - 156.5 kHz
      - -0.66 dB
      - 0.14 dB
-     - not yet run
-     - extracted core
+     - 155.4 kHz
+     - extracted core and model
    * - 12
      - 469.1 kHz
      - -0.26 dB
      - 0.27 dB
-     - not yet run
-     - extracted core
+     - 447.1 kHz
+     - extracted core and model
    * - 31
      - 1138.3 kHz
      - -0.14 dB
      - 0.32 dB
-     - not yet run
-     - extracted core
+     - 1073.9 kHz
+     - extracted core and model
 
 The ratio of code 31 to code 4 is 7.27 at tt, against 7.75 for an ideal
 law. The DC gain falls at low codes because the readouts of INT1 and the
@@ -270,6 +260,33 @@ output cell draw base currents from the state nodes that do not scale with
 I. At code 1 this gives -2.42 dB at tt, outside the 1 dB that the rows at
 codes 4, 12 and 31 hold, and code 1 is therefore the least accurate valid
 setting.
+
+The model treats each half as the log-domain state-variable biquad in its
+linear currents, with finite beta (the readouts' base current into x), the
+Early conductance of the state-node collectors, the spread between the two
+state capacitors, the lags of the array nodes inside and outside the loop,
+and the shot noise of every branch (the virbiq filter model, sections 1
+and 2). Its parameters (I, X and k, beta, Early voltage, nF VT, junction
+and capacitor units) are fitted at each corner and code to two block
+benches, and the node capacitances are summed from the extracted
+integrators and the other blocks' netlists. The model agrees within 1.9 %
+at code 4 but reads f-3dB 4.5 to 4.8 % low at code 12 and 5.4 to 5.8 % low
+at code 31 in the CI of revision f9d2796, because its Q (0.56 to 0.62) is
+below the transistors', whose peaking of 0.26 to 0.37 dB needs Q near 0.8.
+The lags inside the loop are under-counted, and the row model_f3db stays
+open. At code 1 the model reads 8.8 to 15.5 % above the transistors, and
+its DC gain 0.1 to 1 dB below theirs. Its flicker term has no measured
+corner yet, so its noise is shot noise alone.
+
+The tuning law of the model at every corner is shown against the
+transistors in the figure below.
+
+.. figure:: virbiq_tuning.png
+
+   f-3dB against code, model sweep of codes 1 to 31 at every corner
+   (``make model-sweep``, runs on revision 6695bcc) against the ac bench
+   at tt, codes 1, 4, 12 and 31, extracted core (``make plots`` on
+   revision f9d2796).
 
 6 Noise
 =======
@@ -279,7 +296,7 @@ currents through noiseless elements, so the next stage's input resistance
 adds nothing. The output spectrum is integrated from 1 kHz to 1 MHz and
 divided by the DC gain. The worst corner is fast_hot, where the figure is
 9.16 nA rms against the specification's 10 nA, both in the CI of revision
-a291f1f and in the run of the figure below on revision f825fd2 (8.97 nA at
+f9d2796 and in the run of the figure below on revision f825fd2 (8.97 nA at
 the output, DC gain 0.978). The output sensing itself adds 0.016 nA at
 fast_hot in that CI run.
 
@@ -294,7 +311,7 @@ fast_hot in that CI run.
 
 The differential output offset is untrimmed. It is judged on 30 fixed-seed
 mismatch samples at tt, as 3 sigma about the mean. The figures of the CI of
-revision a291f1f are given in the following table.
+revision f9d2796 are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -356,7 +373,7 @@ not met, and it stays open with its best figure.
      - fast_hot
      - met
 
-These figures come from the CI of revision a291f1f on the extracted core.
+These figures come from the CI of revision f9d2796 on the extracted core.
 step_f0 read +10.6 % to +11.2 % at the three corners. The AC response
 carries excess delay from the arrays' nodes, about 66 ns of it outside the
 loop, and this bends the AC fit's f0 more than the step's. Two design
@@ -370,6 +387,49 @@ changes did not close the row. The run of the figure below read R_path
    ``signoff sim signoff/virbiq.toml testmode --corner tt`` on revision
    f825fd2, read by the measurement of the testmode bench.
 
+The test logic, virbiq_testctl, is synthesised onto sg13g2_stdcell (12
+cells, 353.8 um2) and simulated in every bench as its kit-cell netlist at
+vddd. Its own checks in the CI of revision f9d2796 are given in the
+following table. The testbench and the reset test run in Icarus on the RTL
+and on the gate netlist, against a reference model of the divider, the
+asynchronous reset from test_en low or pd high and the two-stage
+synchronised release. The flow takes the RTL through the PDK's stock
+OpenROAD flow with a 50 ns clock on clk_test and a 5 % derate, and times
+the slow and fast corners apart.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Check
+     - Limit
+     - Result
+     - Where
+   * - Testbench failures, RTL and gates
+     - at most 0
+     - 0
+     - Icarus
+   * - Unknown outputs after reset, from power-up and each reset source
+     - at most 0
+     - 0
+     - Icarus
+   * - Routing violations
+     - at most 0
+     - 0
+     - routed block
+   * - Worst setup slack
+     - at least 0 ns
+     - 39.32 ns
+     - slow corner
+   * - Worst hold slack
+     - at least 0 ns
+     - 0.167 ns
+     - fast corner
+
+In that run the routed block has a design area of 430 um2 in a 100 um
+core, and its slacks were 39.32 ns setup and 0.396 ns hold at the slow
+corner, 39.71 ns setup and 0.167 ns hold at the fast corner.
+
 9 Power-down and start-up
 =========================
 
@@ -380,7 +440,7 @@ state capacitors. Code 0 removes the tuning current, so the output is not
 specified until a valid code returns. The supply current in power-down is
 not measured by any bench.
 
-The figures of the CI of revision a291f1f are given in the following
+The figures of the CI of revision f9d2796 are given in the following
 table.
 
 .. list-table::
@@ -415,7 +475,7 @@ table.
 The drawn core is INT1 and INT2 with their cap_cmim capacitors and junction
 arrays, drawn by a klayout.db script with common-centroid HBT arrays. Magic
 extracts capacitance only. The figures of the core's own configuration in
-the CI of revision a291f1f are given in the following table.
+the CI of revision f9d2796 are given in the following table.
 
 .. list-table::
    :header-rows: 1

@@ -1,6 +1,6 @@
-==================
+===================
 virbiq filter model
-==================
+===================
 
 1 Equations
 ===========

@@ -44,23 +44,24 @@ SystemVerilog in `logic/`, synthesised onto sg13g2_stdcell by `make logic`.
 ## 2 Results
 
 The following table gives the figures of the run `bash .ci/run` in a fresh
-clone of revision a291f1f with an empty HOME (started at 05:11 UTC on 8
-cores, 53 minutes in all, exit 0). Each figure is the worst over the
+clone of revision f9d2796 with an empty HOME (started at 14:29 UTC on 8
+cores, 41 minutes in all, exit 0). Each figure is the worst over the
 corners that its row names. Every bench simulates the whole filter with
 INT1 and INT2 extracted from their drawn layout (capacitance only) and
 every other block as schematic, with junction areas and estimated wire
 loads; the Source column says so as "extracted core". The extracted
 netlists are Magic's, with selft=0 set again on each npn13G2 by `make pex`
-as in the schematic (failure log, note 43). There is no model yet. Both
-configurations ended in SIGNOFF OPEN: every item that failed is listed in
-`signoff/pending`. The planted output-array fault was caught by gain_dc
-(-1.82 dB to -1.13 dB over the nine runs).
+as in the schematic (failure log, note 43). The model rows compare the
+Python model, with its parameters from block benches at the same corner,
+against the whole filter's AC in the same command. Both configurations
+ended in SIGNOFF OPEN: every item that failed is listed in
+`signoff/pending`.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
 | Full-scale 20 kHz gain, typical (function_typ) | -1 to 1 dB | -0.25 dB | tt | extracted core | met |
 | Full-scale 20 kHz gain (function) | -1 to 1 dB | -0.31 dB | slow_cold | extracted core | met |
-| f-3dB at code 12 (f3db_c12) | 384 to 576 kHz | 426.9 kHz (518.9 at fast_hot) | slow_cold | extracted core | met |
+| f-3dB at code 12 (f3db_c12) | 384 to 576 kHz | 426.9 kHz (469.1 at tt, 518.9 at fast_hot) | slow_cold | extracted core | met |
 | f-3dB code 31 over code 4 (tuning_ratio) | at least 6.5 | 7.26 | fast_hot | extracted core | met |
 | DC gain, codes 4, 12, 31 (gain_dc) | -1 to 1 dB | -0.80 dB | slow_cold, code 4 | extracted core | met |
 | Passband peaking, codes 4, 12, 31 (peaking) | at most 1 dB | 0.37 dB | fast_hot, code 31 | extracted core | met |
@@ -71,38 +72,55 @@ configurations ended in SIGNOFF OPEN: every item that failed is listed in
 | THD, 8 uA peak, 20 kHz (thd, stretch) | at most -50 dBc | -59.7 dBc | tt | extracted core | met |
 | Step gain less AC DC gain (step_gain) | -0.5 to 0.5 dB | -0.27 dB | slow_cold | extracted core | met |
 | Step f0 less AC-fitted f0 (step_f0) | -5 to 5 % | +11.24 % | fast_hot | extracted core | missed, pending |
-| Ringing 10 to 20 us after a step, code 31 (stability) | at most 40 nA | 0.018 nA | slow_cold | extracted core | met |
+| Ringing 10 to 20 us after a step, code 31 (stability) | at most 40 nA | 0.014 nA | slow_cold | extracted core | met |
 | pd release to 2 %, code 4 (startup) | at most 100 us | 25.1 us | slow_cold | extracted core | met |
 | R_path read with the bypass closed, ratio (cal_bypass_closed) | at most 0.8 | 0.54 | fast_hot | extracted core | met |
 | Noise added by the output sensing (sense_noise) | at most 0.5 nA | 0.016 nA | fast_hot | no circuit (sensing only) | met |
 | Worst VCE of every npn13G2, codes 0, 1, 31, three phases (vce_max) | at most 1.5 V | 1.32 V | slow_cold, code 31, supply ramp | extracted core | met |
 | Code 0 to code 12 recovery (recovery_code0) | at most 100 us | 13.4 us | slow_cold | extracted core | met |
-| Model f-3dB against transistors (model_f3db) | -3 to 3 % | | | | not built, pending |
-| Logic bench, reset test, flow rows | | | | | not built, pending |
+| Model f-3dB less transistor f-3dB, codes 4, 12, 31 (model_f3db) | -3 to 3 % | -5.78 % (-0.74 to -5.66 % at tt) | slow_cold, code 31 | model against extracted core | missed, pending |
+| Logic testbench failures, RTL and gates (logic_bench) | at most 0 | 0 | no corner | RTL and gate netlist in Icarus | met |
+| Unknown outputs after reset (logic_reset) | at most 0 | 0 | no corner | RTL and gate netlist in Icarus | met |
+| Routing violations of the test logic (flow_route) | at most 0 | 0 | slow and fast | routed test logic, OpenROAD | met |
+| Worst setup slack, 5 % derate (flow_setup) | at least 0 ns | 39.32 ns | slow | routed test logic, OpenROAD | met |
+| Worst hold slack, 5 % derate (flow_hold) | at least 0 ns | 0.167 ns | fast | routed test logic, OpenROAD | met |
+
+The model reads f-3dB low by 4.5 to 4.8 % at code 12 and 5.4 to 5.8 % at
+code 31 at every corner, and within 1.9 % at code 4. Its Q is 0.56 to
+0.62 where the transistors peak by 0.26 to 0.37 dB, so it counts too
+little of the lag inside the loop (failure log, note 51). The sweep of
+every code at every corner, `make model-sweep`, is recorded in
+`doc/model_sweep.md` (its runs were made on revision 6695bcc, whose model
+and circuit are those of f9d2796); at code 1 the model reads 8.8 to 15.5 % above the
+transistors.
+
+Three planted faults were caught in that run. The output-array fault moved
+gain_dc to -1.13 dB to -1.82 dB over the nine runs. The QFB mirror fault
+(I_LQ about 15 % low, which raises k, a parameter that the model takes from
+its tuning bench) moved f3db_c12 to 345.2 kHz at slow_cold. The logic
+fault (the divider released from the first synchroniser stage) gave 62
+failures on logic_bench. The fourth, in the layout, is in the core's
+configuration.
 
 The drawn core has its own configuration, `signoff/virbiq_core.toml`. In
 the same run its LVS matched on both cells (0.267 and 0.187 mm2), the
 planted layout fault was caught, and DRC found one item, the kit's
 recommended limit of 4,000 npn13G2 emitters a chip (npn13G2.bR), which the
 integrators exceed with 4,864 and which is listed in `signoff/pending`
-(review log, finding D1). Its row f3db_c12 is listed in `signoff/pending`
-with a reason that starts with 'tool:', since signoff fails that row while
-any other block of the bench has no layout. That configuration ended
-SIGNOFF OPEN.
+(review log, finding D1). Its row f3db_c12 now reads the bench core_ac of
+INT1 and INT2 alone, which is not built yet and is listed in
+`signoff/pending`. That configuration ended SIGNOFF OPEN.
 
-The offset figures moved from -444.1 nA and -359.0 nA in the CI of
-revision 0e17b29. The one circuit change between the two runs is an and2
-cell added to the test logic (failure log, note 45); why that moved the
-mismatch samples' figures was not traced. Both rows hold in both runs.
-
-CI took 53 minutes on 8 cores, against the 30 minutes aimed at: 6.5
-minutes to build and extract the integrators for `make pex`, 5 for the
-configuration's own extraction, 35 for the benches and 6 for the planted
-fault. The benches took 16,079 s of CPU in all. The vce runs are the
-largest part, 6,388 s for 27 runs of at most 384 s; then the offset bench
-(60 runs, KLU, 2,706 s, at most 73 s a run), the testmode runs (2,049 s;
-703 s at slow_cold, over 10 minutes on one core) and the startup runs
-(1,312 s). These are listed in `signoff/pending` (bench_cpu).
+CI took 41 minutes on 8 cores, against the 30 minutes aimed at. The
+spec check of the whole filter took 31 minutes of wall time and its
+planted faults 6 minutes; the core's configuration (extraction, LVS, DRC
+and its fault) ran beside it. The bench runs took about 12,200 s in all,
+read as wall time of each run from its run folder: vce 4,683 s (27 runs,
+at most 277 s), offset 2,164 s (60 runs), testmode 1,540 s (at most
+543 s), startup 973 s, calwrong 588 s, recovery 566 s, tran 435 s, step
+283 s, model 264 s (9 runs, at most 43 s), ac 251 s, ratio 216 s, noise
+102 s, supply 68 s, flow 59 s, and the logic bench under 1 s. No run took
+over 10 minutes. These are listed in `signoff/pending` (bench_cpu).
 
 ## 3 Tools
 

@@ -41,6 +41,13 @@ SystemVerilog in `logic/`, synthesised onto sg13g2_stdcell by `make logic`.
 | virbiq_q32 | unit array of 32 written-out npn13G2 |
 | virbiq_testctl | test logic, clk_test / 8 and test current enable |
 
+Beside the circuit, `model/` holds the Python model of the filter (the
+virbiq filter model gives its equations and parameters), whose command
+bench `model` fits it to block benches at each corner. `logic/bench/`
+holds the test logic's self-checking testbench and reset test in Icarus,
+and `flow/` its script through the PDK's OpenROAD flow. The datasheet is
+`doc/datasheet.rst`.
+
 ## 2 Results
 
 The following table gives the figures of the run `bash .ci/run` in a fresh

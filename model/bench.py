@@ -3,12 +3,14 @@
 # =============================================================================
 
 import argparse
+import math
 import os
 import sys
 from pathlib import Path
 
 from model import ModelError
 from model import blocks
+from model import loop as loops
 from model import netlist as nets
 from model import spice
 from model.biquad import Biquad
@@ -42,30 +44,38 @@ def evaluate(header, netlist, folder, compare=True):
     loads = [nets.node_load(cells, cell, net) for node in ("x", "y") for cell, net in blocks.NODES[node]]
     sizes = nets.mim_sizes(loads)
 
+    # The whole filter and the loop block take longest, so they run side by
+    # side, and the short benches follow one at a time.
     whole = spice.start(folder / "ac", whole_filter_deck(header, netlist)) if compare else None
+    circuit = blocks.start_loop(folder / "loop", header, netlist)
     try:
+        transistors = spice.finish(whole, AC_FIGURES) if compare else None
         tuning = spice.finish(blocks.start_tuning(folder / "tuning", header, netlist), blocks.TUNING)
         names = blocks.UNITS + [f"cmim{index}" for index in range(len(sizes))]
         units = spice.finish(blocks.start_units(folder / "units", header, netlist, tuning, sizes), names)
+        noise = spice.finish(blocks.start_flicker(folder / "flicker", header, netlist), blocks.FLICKER)
         mim = {size: units[f"cmim{index}"] for index, size in enumerate(sizes)}
-        parameters, cap = blocks.parameters(cells, tuning, units, mim)
-        transistors = spice.finish(whole, AC_FIGURES) if compare else None
+        parameters, cap = blocks.parameters(cells, tuning, units, mim, noise)
+        spice.finish(circuit, [])
+        loop = loops.from_folder(folder / "loop", parameters.damping)
     finally:
-        if whole is not None and whole.poll() is None:
-            whole.kill()
-            whole.wait()
-    return parameters, cap, transistors
+        for process in (whole, circuit):
+            if process is not None and process.poll() is None:
+                process.kill()
+                process.wait()
+    return parameters, cap, loop, transistors
 
 
-def figures(parameters):
-    model = Biquad(parameters)
+def figures(parameters, loop):
+    model = Biquad(parameters, loop)
     return {
         "model_f3db_khz":    model.f3db() / 1e3,
-        "model_gain_dc_db":  20 * __import__("math").log10(model.gain_dc()),
+        "model_gain_dc_db":  20 * math.log10(model.gain_dc()),
         "model_peak_db":     model.peaking_db(),
         "model_f0_khz":      model.f0() / 1e3,
         "model_q":           model.q(),
         "model_noise_na":    model.noise_rms() * 1e9,
+        "flicker_corner_hz": parameters.flicker_hz,
     }
 
 
@@ -77,8 +87,8 @@ def main(argv=None):
         header = environment("SIGNOFF_HEADER")
         netlist = environment("SIGNOFF_NETLIST")
         folder = environment("SIGNOFF_DIR")
-        parameters, cap, transistors = evaluate(header, netlist, folder)
-        result = figures(parameters)
+        parameters, cap, loop, transistors = evaluate(header, netlist, folder)
+        result = figures(parameters, loop)
     except ModelError as error:
         print(f"model.bench: error: {error}", file=sys.stderr)
         return 1
@@ -90,6 +100,8 @@ def main(argv=None):
             print(f"param_{name} = {value:.6g}")
         for name, value in cap.items():
             print(f"cap_{name}_pf = {value * 1e12:.6g}")
+        for name, value in vars(loop).items():
+            print(f"loop_{name} = {value:.6g}")
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     return 0

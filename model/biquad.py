@@ -61,21 +61,49 @@ def lag(s, tau):
     return 1 / (1 + s * tau)
 
 
+def polynomial(*coefficients):
+    return np.polynomial.Polynomial(coefficients)
+
+
 class Biquad:
-    def __init__(self, parameters):
+    def __init__(self, parameters, loop=None):
         self.p = parameters
+        self.loop = loop
         p = parameters
-        self.tau_x = p.cap_x_f * p.nvt_v / p.tune_a
-        self.tau_y = p.cap_y_f * p.nvt_v / p.tune_a
+        one = polynomial(1)
+        if loop is None:
+            self.tau_x = p.cap_x_f * p.nvt_v / p.tune_a
+            self.tau_y = p.cap_y_f * p.nvt_v / p.tune_a
 
-        # Loss at x: two readouts draw k X / beta, doubled because the base
-        # current also unbalances the source against the sink at DC.
-        state = p.damping * p.bias_a
-        self.loss_x = 4 * state / (p.beta_state * p.tune_a) + p.nvt_v / (p.damping * p.early_v)
+            # Loss at x: two readouts draw k X / beta, doubled because the base
+            # current also unbalances the source against the sink at DC.
+            state = p.damping * p.bias_a
+            self.loss_x = 4 * state / (p.beta_state * p.tune_a) + p.nvt_v / (p.damping * p.early_v)
 
-        # Loss at y: the output array's base current, and the damping sink's
-        # collector conductance
-        self.loss_y = 2 * p.bias_a / (p.beta_bias * p.tune_a) + p.damping * p.nvt_v / p.early_v
+            # Loss at y: the output array's base current, and the damping sink's
+            # collector conductance
+            self.loss_y = 2 * p.bias_a / (p.beta_bias * p.tune_a) + p.damping * p.nvt_v / p.early_v
+
+            curve = 0.0
+            self.forward = (one, polynomial(1, p.tau_replica_s))
+            self.feedback = (one, polynomial(1, p.tau_shift_y_s))
+        else:
+            self.tau_x, self.tau_y = loop.tau_x_s, loop.tau_y_s
+            self.loss_x, self.loss_y = loop.loss_x, loop.loss_y
+            curve = loop.curve_x_s2
+
+            # The loop's lags hold their gain, so each is a delay, taken as a
+            # first-order all-pass to keep the poles finite in number.
+            self.forward = (polynomial(1, -loop.delay_replica_s / 2), polynomial(1, loop.delay_replica_s / 2))
+            self.feedback = (polynomial(1, -loop.delay_shift_y_s / 2), polynomial(1, loop.delay_shift_y_s / 2))
+
+        # state factors and the loop's denominator
+        self.factor_x = polynomial(self.loss_x, self.tau_x, curve)
+        self.factor_y = polynomial(p.damping + self.loss_y, self.tau_y)
+        self.denominator = (self.factor_y * self.factor_x * self.forward[1] * self.feedback[1]
+                            + self.forward[0] * self.feedback[0])
+        self.outside = (polynomial(1, p.tau_input_s) * polynomial(1, p.tau_shift_u_s)
+                        * polynomial(1, p.tau_output_s))
 
     # -------------------------------------------------------------------------
     # Transfer functions
@@ -83,10 +111,9 @@ class Biquad:
 
     def _parts(self, s):
         p = self.p
-        forward = lag(s, p.tau_replica_s)
-        feedback = lag(s, p.tau_shift_y_s)
-        denominator = ((self.tau_y * s + p.damping + self.loss_y) * (self.tau_x * s + self.loss_x)
-                       + forward * feedback)
+        forward = self.forward[0](s) / self.forward[1](s)
+        feedback = self.feedback[0](s) / self.feedback[1](s)
+        denominator = self.factor_y(s) * self.factor_x(s) + forward * feedback
         outer = lag(s, p.tau_output_s)
         return forward, denominator, outer
 
@@ -103,7 +130,7 @@ class Biquad:
         forward, denominator, outer = self._parts(s)
         at_u = self.response(freq)
         at_x = forward * outer / denominator * (p.damping * p.bias_a / p.tune_a)
-        at_y = (self.tau_x * s + self.loss_x) * outer / denominator * (p.bias_a / p.tune_a)
+        at_y = self.factor_x(s) * outer / denominator * (p.bias_a / p.tune_a)
         return at_u, at_x, at_y, outer
 
     # -------------------------------------------------------------------------
@@ -113,12 +140,21 @@ class Biquad:
     def gain_dc(self):
         return abs(self.response([0.0])[0])
 
+    def poles(self):
+        # the pair nearest the origin, which the path lags move from the
+        # state equations' own
+        roots = self.denominator.trim(tol=0).roots()
+        pair = sorted((root for root in roots if root.imag > 0), key=abs)
+        if not pair:
+            raise ModelError("the loop has no complex pole pair")
+        return pair[0]
+
     def f0(self):
-        return 1 / (2 * np.pi * math.sqrt(self.tau_x * self.tau_y))
+        return abs(self.poles()) / (2 * np.pi)
 
     def q(self):
-        return (math.sqrt(self.tau_x * self.tau_y)
-                / (self.tau_x * (self.p.damping + self.loss_y) + self.tau_y * self.loss_x))
+        pole = self.poles()
+        return abs(pole) / (-2 * pole.real)
 
     def f3db(self):
         target = self.gain_dc() / math.sqrt(2)
@@ -190,19 +226,8 @@ class Biquad:
 
     def step(self, time):
         # unit input step, by the poles of the transfer function
-        p = self.p
-        one = np.polynomial.Polynomial([1])
-
-        def lag_poly(tau):
-            return np.polynomial.Polynomial([1, tau])
-
-        numerator = one
-        denominator = ((lag_poly(self.tau_y) - 1 + (p.damping + self.loss_y))
-                       * (lag_poly(self.tau_x) - 1 + self.loss_x)
-                       * lag_poly(p.tau_replica_s) * lag_poly(p.tau_shift_y_s) + one)
-        denominator = denominator * lag_poly(p.tau_input_s) * lag_poly(p.tau_shift_u_s) * lag_poly(p.tau_output_s)
-        numerator = numerator * lag_poly(p.tau_shift_y_s)
-        denominator = denominator.trim(tol=0)
+        numerator = self.forward[0] * self.feedback[1]
+        denominator = (self.denominator * self.outside).trim(tol=0)
         poles = denominator.roots()
         derivative = denominator.deriv()
         time = np.asarray(time, dtype=float)

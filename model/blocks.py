@@ -17,7 +17,10 @@ BENCH_INPUT_F = 2e-12
 BENCH_LOAD_OHM = 1e3
 BENCH_LOAD_F = 1e-12 + 5e-12
 
+CHARGE = 1.602176634e-19
+
 TUNING = ["tune_copy_ua", "tune_sink_ua", "damp_ua", "bias_x_ua"]
+FLICKER = ["low_hz", "high_hz", "low_a2", "high_a2"]
 UNIT_KINDS = {"tune": "xi", "bias": "xx", "state": "xk"}
 UNITS = ([f"{figure}_{probe}" for probe in UNIT_KINDS.values()
           for figure in ("beta", "nvt", "early", "cbase", "cbc", "ccs")]
@@ -54,6 +57,16 @@ def deck_body(name):
 
 def start_tuning(folder, header, netlist):
     title, body = deck_body("tuning.sp")
+    return spice.start(folder, spice.deck(title, body, header, netlist))
+
+
+def start_loop(folder, header, netlist):
+    title, body = deck_body("loop.sp")
+    return spice.start(folder, spice.deck(title, body, header, netlist))
+
+
+def start_flicker(folder, header, netlist):
+    title, body = deck_body("flicker.sp")
     return spice.start(folder, spice.deck(title, body, header, netlist))
 
 
@@ -99,6 +112,18 @@ def operating_currents(tuning):
 # Parameters
 # -----------------------------------------------------------------------------
 
+def flicker_corner(noise, tune):
+    # 1/f coefficient from the lowest point less the white floor, over the
+    # shot noise of the copy
+    low, high = noise["low_hz"], noise["high_hz"]
+    if not 0 < low < high:
+        raise ModelError(f"flicker bench swept {low} to {high} Hz")
+    excess = noise["low_a2"] - noise["high_a2"]
+    if not (noise["high_a2"] > 0 and excess > 0):
+        raise ModelError(f"flicker bench gave no 1/f excess: {noise}")
+    return low * excess / (2 * CHARGE * tune)
+
+
 def unit_capacitance(units, kind, density):
     probe = UNIT_KINDS[density]
     base = units[f"cbase_{probe}"]
@@ -129,7 +154,7 @@ def node_capacitance(cells, node, units, mim, density):
     return total
 
 
-def parameters(cells, tuning, units, mim):
+def parameters(cells, tuning, units, mim, noise):
     tune, bias, state = operating_currents(tuning)
     damping = state / bias
     nvt = units["nvt_xi"]
@@ -159,5 +184,6 @@ def parameters(cells, tuning, units, mim):
         "tau_replica_s": (cap["gx"] * nvt / tune + cap["xr"] * nvt / state
                           + cap["cr"] / units["gsrc_xmk"] + cap["fc"] / units["gmir_xmk"]),
         "tau_output_s":  cap["co"] / units["gsrc_xmx"] + BENCH_LOAD_OHM * BENCH_LOAD_F,
+        "flicker_hz":    flicker_corner(noise, tune),
     }
     return Parameters.from_dict(values), cap

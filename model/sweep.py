@@ -24,12 +24,12 @@ CORNERS = ["tt", "slow_cold", "fast_hot"]
 # Large signal
 # -----------------------------------------------------------------------------
 
-def distortion(parameters, amplitude, freq=20e3, periods=12, steps=4000):
+def distortion(parameters, amplitude, freq=20e3, periods=12, steps=4000, loop=None):
     # The log-domain core is linear in its currents except for the base
     # currents, so the halves are integrated as the current equations with
     # those terms and subtracted; THD of the last period, in dBc.
     p = parameters
-    model = Biquad(p)
+    model = Biquad(p, loop)
     tau_x, tau_y = model.tau_x, model.tau_y
     dt = 1 / (freq * steps)
     state = np.array([p.damping * p.bias_a, p.bias_a] * 2, dtype=float)
@@ -82,17 +82,17 @@ def run(folder, header, netlist, corner):
         row = {"corner": corner, "code": code}
         try:
             compare = code == 1
-            parameters, _, transistors = bench.evaluate(
+            parameters, _, loop, transistors = bench.evaluate(
                 header_at(header, code, folder), netlist, Path(folder) / f"code{code}", compare=compare)
-            row.update(bench.figures(parameters))
+            row.update(bench.figures(parameters, loop))
             row["tune_ua"] = parameters.tune_a * 1e6
             row["damping"] = parameters.damping
             if compare:
                 row["ac_f3db_khz"] = transistors["f3db_khz"]
                 row["ac_gain_dc_db"] = transistors["gain_dc_db"]
             if code == 12:
-                row["thd_dbc"] = {str(a): distortion(parameters, a * 1e-6) for a in AMPLITUDES_UA}
-                model = Biquad(parameters)
+                row["thd_dbc"] = {str(a): distortion(parameters, a * 1e-6, loop=loop) for a in AMPLITUDES_UA}
+                model = Biquad(parameters, loop)
                 freq = np.logspace(3, 6, 13)
                 row["noise_pa_rthz"] = {f"{f:.4g}": math.sqrt(2 * d) * 1e12
                                         for f, d in zip(freq, model.noise_density(freq))}

@@ -9,6 +9,8 @@ import numpy as np
 import pytest
 
 from model import ModelError
+from model import blocks
+from model import loop as loops
 from model import netlist as nets
 from model import spice
 from model.biquad import Biquad, Parameters
@@ -166,6 +168,157 @@ def test_garbled_spice_number_fails():
 def test_coupling_between_halves_counts_twice():
     cells = nets.read_subcircuits((CASES / "model_cells.spice").read_text())
     assert nets.node_load(cells, "celltwo", "ap").fixed_f == pytest.approx(4e-15)
+
+
+# -----------------------------------------------------------------------------
+# Loop admittances
+# -----------------------------------------------------------------------------
+
+SINK = TUNE / (math.sqrt(2) * NVT)
+SOURCE = math.sqrt(2) * TUNE / NVT
+
+
+def write_loop(folder, cap_x=CAP, cap_y=CAP, loss_x=2e-6, loss_y=1e-6, curve=2e-19,
+               delay_replica=70e-9, delay_shift_y=40e-9, freq=None):
+    freq = np.logspace(3, 7, 81) if freq is None else freq
+    s = 2j * np.pi * freq
+    vectors = {
+        "loopx.dat": {"yxx": loss_x + s * cap_x + curve * s**2,
+                      "yyx": -SOURCE * np.exp(-s * delay_replica)},
+        "loopy.dat": {"yyy": SOURCE + loss_y + s * cap_y,
+                      "yxy": SINK * np.exp(-s * delay_shift_y)},
+    }
+    for name, columns in vectors.items():
+        header = ["frequency"] + [vector for vector in columns for _ in range(2)]
+        lines = [" ".join(header)]
+        for index, value in enumerate(freq):
+            row = [f"{value:.10e}"]
+            for values in columns.values():
+                row += [f"{values[index].real:.10e}", f"{values[index].imag:.10e}"]
+            lines.append(" ".join(row))
+        (folder / name).write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def test_loop_fit_known_answer(tmp_path):
+    fit = loops.from_folder(write_loop(tmp_path), math.sqrt(2))
+    assert fit.tau_x_s == pytest.approx(CAP / (math.sqrt(2) * SINK), rel=1e-3)
+    assert fit.tau_y_s == pytest.approx(math.sqrt(2) * CAP / SOURCE, rel=1e-3)
+    assert fit.loss_x == pytest.approx(2e-6 / (math.sqrt(2) * SINK), rel=1e-3)
+    assert fit.loss_y == pytest.approx(math.sqrt(2) * 1e-6 / SOURCE, rel=1e-2)
+    assert fit.curve_x_s2 == pytest.approx(2e-19 / (math.sqrt(2) * SINK), rel=2e-2)
+    assert fit.delay_replica_s == pytest.approx(70e-9, rel=1e-3)
+    assert fit.delay_shift_y_s == pytest.approx(40e-9, rel=1e-3)
+    assert fit.fit_hz == pytest.approx(100e3, rel=1e-3)
+
+
+def test_loop_delays_in_both_orders(tmp_path):
+    fit = loops.from_folder(write_loop(tmp_path, delay_replica=40e-9, delay_shift_y=70e-9), math.sqrt(2))
+    assert fit.delay_replica_s == pytest.approx(40e-9, rel=1e-3)
+    assert fit.delay_shift_y_s == pytest.approx(70e-9, rel=1e-3)
+
+
+def test_loop_ideal_is_butterworth_and_doubled_capacitance_halves_f3db(tmp_path):
+    plain = dict(loss_x=0.0, loss_y=0.0, curve=0.0, delay_replica=0.0, delay_shift_y=0.0)
+    (tmp_path / "one").mkdir()
+    (tmp_path / "two").mkdir()
+    one = loops.from_folder(write_loop(tmp_path / "one", **plain), math.sqrt(2))
+    two = loops.from_folder(write_loop(tmp_path / "two", cap_x=2 * CAP, cap_y=2 * CAP, **plain), math.sqrt(2))
+    model = ideal()
+    # the fit reads between the sweep's points, within 1e-3 on this grid
+    assert Biquad(model.p, one).f3db() == pytest.approx(100e3, rel=1e-3)
+    assert Biquad(model.p, one).q() == pytest.approx(1 / math.sqrt(2), rel=1e-3)
+    assert Biquad(model.p, two).f3db() == pytest.approx(50e3, rel=1e-3)
+
+
+def test_loop_delay_raises_q_and_f3db(tmp_path):
+    (tmp_path / "none").mkdir()
+    (tmp_path / "some").mkdir()
+    none = loops.from_folder(write_loop(tmp_path / "none", delay_replica=0.0, delay_shift_y=0.0), math.sqrt(2))
+    some = loops.from_folder(write_loop(tmp_path / "some"), math.sqrt(2))
+    model = ideal()
+    assert Biquad(model.p, some).q() > Biquad(model.p, none).q() + 0.02
+    assert Biquad(model.p, some).f3db() > Biquad(model.p, none).f3db()
+
+
+def test_loop_missing_file_fails(tmp_path):
+    write_loop(tmp_path)
+    (tmp_path / "loopy.dat").unlink()
+    with pytest.raises(ModelError, match="no such file"):
+        loops.from_folder(tmp_path, math.sqrt(2))
+
+
+def test_loop_garbled_file_fails(tmp_path):
+    write_loop(tmp_path)
+    path = tmp_path / "loopx.dat"
+    lines = path.read_text().splitlines()
+    lines[5] = lines[5].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ModelError, match="not a number"):
+        loops.from_folder(tmp_path, math.sqrt(2))
+
+
+def test_loop_missing_vector_fails(tmp_path):
+    write_loop(tmp_path)
+    path = tmp_path / "loopy.dat"
+    path.write_text(path.read_text().replace("yxy", "yzz"))
+    with pytest.raises(ModelError, match="no vector"):
+        loops.from_folder(tmp_path, math.sqrt(2))
+
+
+def test_loop_sign_or_sweep_wrong_fails(tmp_path):
+    (tmp_path / "sign").mkdir()
+    write_loop(tmp_path / "sign")
+    path = tmp_path / "sign" / "loopx.dat"
+    lines = path.read_text().splitlines()
+    words = lines[1].split()
+    words[3] = words[3].lstrip("-")
+    lines[1] = " ".join(words)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ModelError, match="transconductance"):
+        loops.from_folder(tmp_path / "sign", math.sqrt(2))
+
+    (tmp_path / "sweep").mkdir()
+    write_loop(tmp_path / "sweep")
+    other = tmp_path / "other"
+    other.mkdir()
+    write_loop(other, freq=np.logspace(3, 7, 41))
+    (tmp_path / "sweep" / "loopy.dat").write_text((other / "loopy.dat").read_text())
+    with pytest.raises(ModelError, match="different frequencies"):
+        loops.from_folder(tmp_path / "sweep", math.sqrt(2))
+
+
+# -----------------------------------------------------------------------------
+# Flicker corner
+# -----------------------------------------------------------------------------
+
+def flicker_noise(corner, tune, white=1e-25):
+    # a 1/f density that meets 2 q I at the corner, over a white floor
+    coefficient = corner * 2 * 1.602176634e-19 * tune
+    return {"low_hz": 10.0, "high_hz": 1e6, "low_a2": coefficient / 10 + white,
+            "high_a2": coefficient / 1e6 + white}
+
+
+def test_flicker_corner_known_answer():
+    corner = blocks.flicker_corner(flicker_noise(10e3, 2.5e-6), 2.5e-6)
+    assert corner == pytest.approx(10e3, rel=1e-4)
+    # the same density over twice the current is half the corner
+    assert blocks.flicker_corner(flicker_noise(10e3, 2.5e-6), 5e-6) == pytest.approx(5e3, rel=1e-4)
+
+
+def test_flicker_corner_without_excess_or_sweep_fails():
+    flat = flicker_noise(10e3, 2.5e-6)
+    flat["low_a2"] = flat["high_a2"]
+    with pytest.raises(ModelError, match="no 1/f"):
+        blocks.flicker_corner(flat, 2.5e-6)
+    reversed_sweep = flicker_noise(10e3, 2.5e-6)
+    reversed_sweep["low_hz"] = 2e6
+    with pytest.raises(ModelError, match="swept"):
+        blocks.flicker_corner(reversed_sweep, 2.5e-6)
+
+
+def test_flicker_corner_raises_the_model_noise():
+    assert ideal(flicker_hz=10e3).noise_rms() > ideal().noise_rms()
 
 
 # -----------------------------------------------------------------------------

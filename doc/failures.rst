@@ -706,5 +706,29 @@ and 0.32 dB, which needs Q near 0.8. The lags inside the loop (the x
 replica chain, the y level shift and INT1's follower) raise Q as f0
 grows, and the model counts too little of them. Not yet mended; the next
 step is to take those lags from a block bench of the replica chain at the
-code rather than from the summed node capacitance, and the row stays in
-signoff/pending.
+code rather than from the summed node capacitance (note 52).
+
+52 The model's loop taken from its admittances
+==============================================
+
+A block bench of the loop was added to the model. It holds the core with
+the extracted INT1 and INT2 and the schematic bias, DAC, QFB, log and
+output blocks, drives each state node in turn while the other node and u
+are held at AC ground, and sweeps from 1 kHz to 10 MHz. At tt and code 12
+it read 35.1 pF at x and 34.8 pF at y, against 34.3 and 32.6 pF summed
+from the netlists. The path from x into INT2's source lags by 70.6 ns and
+the path from y into INT1's sink by 42.6 ns near f0, against poles of 34.9
+and 24.8 ns from the node capacitance, and both keep their gain, so they
+are delays. The conductance at x falls from 2.0 uS at DC to 0.8 uS at
+400 kHz.
+
+Attempt 2 took only the two delays, as all-pass terms, and read f-3dB
++4.8 % to +8.5 % off at every corner and code, because the state
+capacitances summed from the netlists were still too small. Attempt 3
+also took the state time constants, the losses and the fall of the
+conductance at x from the loop bench, and read -0.14 % to +0.79 % at
+every corner and code, worst +0.79 % at fast_hot and code 31, with the
+model's Q 0.77 to 0.82 (`signoff sim signoff/virbiq.toml model --corner C
+--at code=N`, revision 810362e, one corner and code a call). Row
+model_f3db is met. The loop bench costs about 50 s of CPU a run, since
+each of its two AC sweeps solves its own operating point.

@@ -92,7 +92,7 @@ ac: logic layout pex
 
 # VCE of every npn13G2 at every corner, the vce_max row alone
 vce: logic layout pex
-	signoff sim signoff/virbiq.toml vce --at code=0,1,31 --at phase=1,2,3
+	signoff sim signoff/virbiq.toml vce
 
 # Corner crossings outside CI: the shortest benches at the corners that the
 # ranges allow beyond the three of the sign-off, recorded in the review log

@@ -1,37 +1,30 @@
 virbiq vce: worst VCE of every npn13G2 through power-up, code 0 and pd
 
-.param code=31 vdd=3.3 vddd=1.2
+.param vdd=3.3 vddd=1.2
 .include harness.inc
 
-* Three phases, each its own run of 30 us. Phase 1: supplies and code
-* pins ramp together in 10 us with pd low. Phase 2: powered from the
-* operating point at the code, which steps to 0 at 2 us and back at 12 us.
-* Phase 3: the same, with pd high from 2 us to 12 us instead.
-.param phase=1
-.param p1={(phase-2)*(phase-3)/2} p2={(phase-1)*(3-phase)} p3={(phase-1)*(phase-2)/2}
-.param held={1-p1}
-.param bit4={vddd*(floor(code/16)-2*floor(code/32))}
-.param bit3={vddd*(floor(code/8)-2*floor(code/16))}
-.param bit2={vddd*(floor(code/4)-2*floor(code/8))}
-.param bit1={vddd*(floor(code/2)-2*floor(code/4))}
-.param bit0={vddd*(code-2*floor(code/2))}
+* Two runs of 70 us. Part 1 starts from a dead supply: supplies and code
+* pins ramp together in 10 us with pd low and code 31, the code steps to 0
+* at 20 us and to 1 at 30 us. Part 2 is powered from the operating point
+* at code 1, with pd high from 2 us to 12 us. At code 1 the loop takes
+* about 35 us to settle after hold and its VCE peaks some 20 us after the
+* release, so each run goes on for 40 us after its last release.
+.param part=1
+.param first={2-part} second={part-1}
 
 * supplies
-vdd    vdd   0     pwl(0 {held*vdd}  10u {vdd})
-vddd   vddd  0     pwl(0 {held*vddd} 10u {vddd})
+vdd    vdd   0     pwl(0 {second*vdd}   10u {vdd})
+vddd   vddd  0     pwl(0 {second*vddd}  10u {vddd})
 
-* code pins, a ramp and a step in series
-vc4    c4s   c4r   pwl(0 {held*bit4} 10u {bit4})
-vc3    c3s   c3r   pwl(0 {held*bit3} 10u {bit3})
-vc2    c2s   c2r   pwl(0 {held*bit2} 10u {bit2})
-vc1    c1s   c1r   pwl(0 {held*bit1} 10u {bit1})
-vc0    c0s   c0r   pwl(0 {held*bit0} 10u {bit0})
-vs4    c4r   0     pwl(0 0 2u 0 2.1u {-p2*bit4} 12u {-p2*bit4} 12.1u 0)
-vs3    c3r   0     pwl(0 0 2u 0 2.1u {-p2*bit3} 12u {-p2*bit3} 12.1u 0)
-vs2    c2r   0     pwl(0 0 2u 0 2.1u {-p2*bit2} 12u {-p2*bit2} 12.1u 0)
-vs1    c1r   0     pwl(0 0 2u 0 2.1u {-p2*bit1} 12u {-p2*bit1} 12.1u 0)
-vs0    c0r   0     pwl(0 0 2u 0 2.1u {-p2*bit0} 12u {-p2*bit0} 12.1u 0)
-vpd    pds   0     pwl(0 0 2u 0 2.1u {p3*vddd} 12u {p3*vddd} 12.1u 0)
+* code pins: 31, 0 and 1 in part 1, and 1 throughout part 2
+vc4    c4s   0     pwl(0 0  10u {first*vddd}  20u {first*vddd}  20.1u 0)
+vc3    c3s   0     pwl(0 0  10u {first*vddd}  20u {first*vddd}  20.1u 0)
+vc2    c2s   0     pwl(0 0  10u {first*vddd}  20u {first*vddd}  20.1u 0)
+vc1    c1s   0     pwl(0 0  10u {first*vddd}  20u {first*vddd}  20.1u 0)
+vc0    c0s   0     pwl(0 {second*vddd}  10u {vddd}  20u {vddd}  20.1u {second*vddd}  30u {second*vddd}  30.1u {vddd})
+
+* pd pulse in part 2, other pins idle
+vpd    pds   0     pwl(0 0  2u 0  2.1u {second*vddd}  12u {second*vddd}  12.1u 0)
 vte    tes   0     0
 vclk   clks  0     0
 iip    0     inp   0
@@ -48,12 +41,11 @@ save v(xdut.xint1.cfp) v(xdut.xint1.cfn) v(xdut.xint1.kp) v(xdut.xint1.kn)
 save v(xdut.xint2.crp) v(xdut.xint2.crn) v(xdut.xrp) v(xdut.xrn) v(xdut.gxp) v(xdut.gxn)
 save v(xdut.xint2.csp) v(xdut.xint2.csn)
 save v(xdut.qa) v(xdut.qb) v(xdut.qc) v(xdut.xqfb.clq) v(xdut.xout.cop) v(xdut.xout.con)
-save v(xdut.holdh)
 
-* Budget: a run stops after 3,000 time points, under ten minutes on one
-* core, and then prints no figure.
+* Budget: the run stops after 3,000 time points, under eight minutes on
+* one core, and then prints no figure.
 stop after 3000
-tran 200n 30u 0 200n
+tran 200n 70u 0 200n
 let tend = time[length(time)-1]
 
 * VCE of each distinct collector and emitter pair
@@ -92,17 +84,21 @@ let vce_dmn   = v(xdut.yn)
 let vce_outp  = v(xdut.xout.cop)
 let vce_outn  = v(xdut.xout.con)
 
-* worst of all pairs
+* every collector and emitter pair
+set pairs = ( vce_qco vce_qt2 vce_qt1 vce_pre vce_det vce_logp vce_logn vce_lsup vce_lsun vce_src1p vce_src1n vce_lsyp vce_lsyn vce_folp vce_foln vce_rdxp vce_rdxn vce_snkp vce_snkn vce_rdrp vce_rdrn vce_repp vce_repn vce_lsxp vce_lsxn vce_src2p vce_src2n vce_eq vce_tun vce_lq vce_dmp vce_dmn vce_outp vce_outn )
+
+* worst of all pairs over the run
 let vce_max_v = 0
-let worst_at = 0
-foreach pair vce_qco vce_qt2 vce_qt1 vce_pre vce_det vce_logp vce_logn vce_lsup vce_lsun vce_src1p vce_src1n vce_lsyp vce_lsyn vce_folp vce_foln vce_rdxp vce_rdxn vce_snkp vce_snkn vce_rdrp vce_rdrn vce_repp vce_repn vce_lsxp vce_lsxn vce_src2p vce_src2n vce_eq vce_tun vce_lq vce_dmp vce_dmn vce_outp vce_outn
+set worst = none
+foreach pair $pairs
   let peak = vecmax($pair)
   if peak > vce_max_v
     let vce_max_v = peak
     set worst = $pair
   end
 end
-if tend < 29.9e-6
+
+if tend < 69.9e-6
   echo "stopped by the time-point budget at $&tend s, so no figure"
 else
   echo "worst pair $worst"

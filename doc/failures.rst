@@ -732,3 +732,19 @@ model's Q 0.77 to 0.82 (`signoff sim signoff/virbiq.toml model --corner C
 --at code=N`, revision 810362e, one corner and code a call). Row
 model_f3db is met. The loop bench costs about 50 s of CPU a run, since
 each of its two AC sweeps solves its own operating point.
+
+53 The vce runs ended before the peak at code 1
+===============================================
+
+The three 30 us phases of the vce bench ended 18 us after each release,
+and at code 1 the loop takes about 35 us to settle after hold. At tt,
+vce_rdrn read 1.282 V at the last point of the code 0 phase and was
+still rising. A 72 us copy of the pd phase peaked at 1.294 V, 21 us after
+the release, where the 30 us run had read 1.141 V. Most of the time
+points sit in about 20 ns after each code or pd edge, where the level
+shifters switch, and few in the steady stretches between them. The bench
+is now two 70 us runs a corner (power-up at code 31, then code 0 and
+code 1; a pd pulse at code 1), each going on for 40 us after its last
+release. They read 1.301 V at tt, 1.319 V at slow_cold and 1.272 V at
+fast_hot (`signoff sim signoff/virbiq.toml vce --corner C` on revision
+fba2590) in about 1,760 s of CPU, against 4,982 s for the 27 runs.

@@ -120,6 +120,22 @@ model-sweep: logic layout pex
 		--out doc/model_sweep.md --csv $(SWEEP)/sweep.csv && exit $$status
 
 # -----------------------------------------------------------------------------
+# Nodeset of the transient benches
+# -----------------------------------------------------------------------------
+# Settled operating points at every corner and at the codes that the
+# transient benches start from, written into their nodeset include. Run it
+# again after a change to a schematic or to the layout, since a stale table
+# only slows the operating point down.
+
+.PHONY: nodeset
+
+SETTLED  := $(BUILD)/signoff/virbiq_settled.sim.settled/spec/settled
+
+nodeset: logic layout pex
+	signoff sim -j 2 benches/virbiq_settled.toml settled --corner tt,slow_cold,fast_hot --at code=1,4,12,31
+	python3 benches/settled.py --out benches/settled.inc $(SETTLED)/*/settled.txt
+
+# -----------------------------------------------------------------------------
 # Datasheet plots
 # -----------------------------------------------------------------------------
 

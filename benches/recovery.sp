@@ -2,6 +2,7 @@ virbiq recovery: code 0 to code 12, both outputs within 2 % of final
 
 .param code=12 vdd=3.3 vddd=1.2
 .include harness.inc
+.include settled.inc
 
 * Code 12 at the start, code 0 from 1 us, code 12 again at 21 us. The run
 * starts at a valid code because the operating point converges there.
@@ -18,10 +19,14 @@ vclk   clks  0     0
 iip    0     inp   0
 iin    0     inn   0
 
+* Newton starts from the settled node voltages; gmin stepping follows if it
+* fails. The steps at the code edges are set by the circuit, and the 250 ns
+* limit shortens only the quiet tail.
 .control
 set num_threads=1
+option noopiter=0
 save i(vop) i(von)
-tran 20n 71u 0 100n
+tran 20n 71u 0 250n
 meas tran pfinal avg i(vop) from=51u to=71u
 meas tran nfinal avg i(von) from=51u to=71u
 let perr = abs(i(vop)/pfinal - 1)

@@ -3,6 +3,7 @@ virbiq startup: power-down release to both outputs within 2 %
 .param code=4 vdd=3.3 vddd=1.2
 .include harness.inc
 .include pins.inc
+.include settled.inc
 
 * pd high from 1 us, released at 20 us, clock static, inputs idle. The run
 * starts powered, since the operating point of a powered-down circuit has
@@ -13,10 +14,14 @@ vclk   clks  0     0
 iip    0     inp   0
 iin    0     inn   0
 
+* Newton starts from the settled node voltages; gmin stepping follows if it
+* fails. The steps at the pd edges are set by the circuit, and the 250 ns
+* limit shortens only the quiet tail.
 .control
 set num_threads=1
+option noopiter=0
 save i(vop) i(von)
-tran 20n 170u 0 100n
+tran 20n 170u 0 250n
 meas tran pfinal avg i(vop) from=150u to=170u
 meas tran nfinal avg i(von) from=150u to=170u
 let perr = abs(i(vop)/pfinal - 1)

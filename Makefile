@@ -125,15 +125,17 @@ model-sweep: logic layout pex
 # Settled operating points at every corner and at the codes that the
 # transient benches start from, written into their nodeset include. Run it
 # again after a change to a schematic or to the layout, since a stale table
-# only slows the operating point down.
+# only slows the operating point down. fast_hot gets no table, because there
+# Newton failed from the settled voltages and the gmin stepping after it took
+# 141 s against 30 s from the harness nodeset.
 
 .PHONY: nodeset
 
 SETTLED  := $(BUILD)/signoff/virbiq_settled.sim.settled/spec/settled
 
 nodeset: logic layout pex
-	signoff sim -j 2 benches/virbiq_settled.toml settled --corner tt,slow_cold,fast_hot --at code=1,4,12,31
-	python3 benches/settled.py --out benches/settled.inc $(SETTLED)/*/settled.txt
+	signoff sim -j 2 benches/virbiq_settled.toml settled --corner tt,slow_cold --at code=1,4,12,31
+	python3 benches/settled.py --out benches/settled.inc $(SETTLED)/tt_*/settled.txt $(SETTLED)/slow_cold_*/settled.txt
 
 # -----------------------------------------------------------------------------
 # Datasheet plots

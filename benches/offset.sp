@@ -13,13 +13,11 @@ vclk   clks  0     0
 iip    0     inp   0
 iin    0     inn   0
 
-* Newton starts from the settled node voltages, so the operating point needs
-* no gmin stepping, which still follows if Newton fails. The output holds
-* within 0.002 nA of its 12 us average from t = 0 at codes 1 and 12, so the
-* average is taken over 2 us to 4 us.
+* Newton starts from the settled node voltages, where a table exists. The
+* output holds within 0.002 nA of its 12 us average from t = 0 at codes 1
+* and 12, so the average is taken over 2 us to 4 us.
 .control
 set num_threads=1
-option noopiter=0
 save i(vop) i(von)
 tran 50n 4u 0 200n
 let io = i(vop) - i(von)

@@ -12,9 +12,9 @@ HEADER = """\
 * ============================================================================
 * settled.inc  settled node voltages by corner and code
 * ============================================================================
-* Each table is selected by the corner's supplies and the code. A table only
-* gives Newton its start. Where none matches, Newton starts from the harness
-* nodeset, and gmin stepping follows wherever Newton fails.
+* Each table is selected by the corner's supplies and the code, and lets the
+* operating point try Newton from it before gmin stepping. Where no table
+* matches, the run finds its operating point by gmin stepping as before.
 """
 
 LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
@@ -95,6 +95,7 @@ def render(tables):
         for index, code in enumerate(sorted(codes)):
             lead = ".if" if index == 0 else ".elseif"
             lines.append(f"{lead} (code == {code})")
+            lines.append(".options noopiter=0")
             lines += nodeset(codes[code])
         lines += [".endif", ".endif"]
     return "\n".join(lines) + "\n"

@@ -14,12 +14,11 @@ vclk   clks  0     0
 iip    0     inp   0
 iin    0     inn   0
 
-* Newton starts from the settled node voltages; gmin stepping follows if it
-* fails. The steps at the pd edges are set by the circuit, and the 250 ns
-* limit shortens only the quiet tail.
+* Newton starts from the settled node voltages, where a table exists. The
+* steps at the pd edges are set by the circuit, and the 250 ns limit
+* shortens only the quiet tail.
 .control
 set num_threads=1
-option noopiter=0
 save i(vop) i(von)
 tran 20n 170u 0 250n
 meas tran pfinal avg i(vop) from=150u to=170u

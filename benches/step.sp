@@ -14,12 +14,11 @@ vclk   clks  0     0
 iip    0     inp   pwl(0 0 2u 0 2.01u  4u)
 iin    0     inn   pwl(0 0 2u 0 2.01u -4u)
 
-* Newton starts from the settled node voltages; gmin stepping follows if it
-* fails. A 50 ns step still gives 16 points a period of the ringing at
-* code 31 (f0 near 1.2 MHz).
+* Newton starts from the settled node voltages, where a table exists. A
+* 50 ns step still gives 16 points a period of the ringing at code 31 (f0
+* near 1.2 MHz).
 .control
 set num_threads=1
-option noopiter=0
 save i(vop) i(von)
 tran 10n 22u 0 50n
 let io = i(vop) - i(von)

@@ -14,12 +14,11 @@ vclk   clks  0     0
 iip    0     inp   dc 0 sin(0  4u 20k)
 iin    0     inn   dc 0 sin(0 -4u 20k)
 
-* Newton starts from the settled node voltages; gmin stepping follows if it
-* fails. A 100 ns step gives 500 points a period of the tone and moved the
-* gain and THD at tt by less than 0.02 dB against 50 ns.
+* Newton starts from the settled node voltages, where a table exists. A
+* 100 ns step gives 500 points a period of the tone, and at tt it moved the
+* gain and THD by less than 0.02 dB against 50 ns.
 .control
 set num_threads=1
-option noopiter=0
 save i(vop) i(von)
 set wr_singlescale
 set wr_vecnames

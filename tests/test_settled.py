@@ -110,7 +110,8 @@ def test_include_selects_corner_and_code(tmp_path):
     assert ifs == [".if (vdd == 3.3 && vddd == 1.2)", ".if (code == 4)", ".elseif (code == 12)",
                    ".endif", ".endif",
                    ".if (vdd == 3 && vddd == 1.08)", ".if (code == 4)", ".endif", ".endif"]
-    code12 = lines[lines.index(".elseif (code == 12)") + 1]
+    assert lines[lines.index(".elseif (code == 12)") + 1] == ".options noopiter=0"
+    code12 = lines[lines.index(".elseif (code == 12)") + 2]
     assert code12 == ".nodeset v(outp)=1.5 v(outn)=1.65 v(xdut.xp)=0.573 v(xdut.yp)=0.562"
 
 

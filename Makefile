@@ -126,8 +126,8 @@ model-sweep: logic layout pex
 # transient benches start from, written into their nodeset include. Run it
 # again after a change to a schematic or to the layout, since a stale table
 # only slows the operating point down. fast_hot gets no table, because there
-# Newton failed from the settled voltages and the gmin stepping after it took
-# 141 s against 30 s from the harness nodeset.
+# Newton failed from the settled voltages, and the gmin stepping after it
+# took 141 s where a whole run from the harness nodeset took 30 s.
 
 .PHONY: nodeset
 

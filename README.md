@@ -163,6 +163,13 @@ crossings outside CI, and the vce_max row alone:
     make crossings
     make vce
 
+Write the settled node voltages from which the transient benches start
+Newton (tt and slow_cold, codes 1, 4, 12 and 31) into
+`benches/settled.inc`. Run it again after a change to a schematic or to
+the layout, since a stale table only slows the operating point down:
+
+    make nodeset
+
 Run the test logic's testbench and reset test in Icarus, on the RTL and
 the gate netlist, and take it through the OpenROAD flow at the slow and
 fast corners:

@@ -748,3 +748,29 @@ code 1; a pd pulse at code 1), each going on for 40 us after its last
 release. They read 1.301 V at tt, 1.319 V at slow_cold and 1.272 V at
 fast_hot (`signoff sim signoff/virbiq.toml vce --corner C` on revision
 fba2590) in about 1,760 s of CPU, against 4,982 s for the 27 runs.
+
+54 The testmode run's time sits at the clock edges
+==================================================
+
+The testmode bench was changed to take R_path from two DC points and to
+start the step from the settled operating point in normal mode, which
+leaves out 34 us of its 43.2 us transient. The run at tt still took
+508 s against 539 s in CI before (`signoff sim signoff/virbiq.toml
+testmode --corner tt` on revision fc42c9f, figures within 0.03 % of the
+old deck's). A copy of its transient that wrote the raw time points
+showed about 290 of them after each clock edge pair of the test logic
+and 8 in each 400 ns between pulses, and a copy with 95 ns clock pulses
+in place of 495 ns took the same number. The six clocks that the logic
+needs set the run time, so the bench keeps 1 MHz clocks of 50 % duty. A
+copy run at a relative tolerance of 1e-3 halved the time points but read
+the step gain 6 dB low, so the tolerance stays.
+
+55 Newton from the settled voltages failed at fast_hot
+======================================================
+
+The transient benches start Newton from tables of settled node voltages
+(`make nodeset`). At fast_hot, Newton from the settled voltages did not
+converge within 60 or 500 iterations, and the gmin stepping that followed
+took 141 s, where a whole run from the harness nodeset took 30 s. The
+tables are written for tt and slow_cold only, and each table switches
+Newton on itself, so a run with no matching table is solved as before.

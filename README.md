@@ -51,8 +51,8 @@ and `flow/` its script through the PDK's OpenROAD flow. The datasheet is
 ## 2 Results
 
 The following table gives the figures of the run `bash .ci/run` in a fresh
-clone of revision f9d2796 with an empty HOME (started at 14:29 UTC on 8
-cores, 41 minutes in all, exit 0). Each figure is the worst over the
+clone of revision 6d81df8 with an empty HOME (started at 19:07 UTC on 8
+cores, 36 minutes in all, exit 0, 187 tests passed). Each figure is the worst over the
 corners that its row names. Every bench simulates the whole filter with
 INT1 and INT2 extracted from their drawn layout (capacitance only) and
 every other block as schematic, with junction areas and estimated wire
@@ -78,28 +78,30 @@ ended in SIGNOFF OPEN: every item that failed is listed in
 | Supply current, code 31, 3.3 V (supply) | at most 250 uA | 204.5 uA | tt | extracted core | met |
 | THD, 8 uA peak, 20 kHz (thd, stretch) | at most -50 dBc | -59.7 dBc | tt | extracted core | met |
 | Step gain less AC DC gain (step_gain) | -0.5 to 0.5 dB | -0.27 dB | slow_cold | extracted core | met |
-| Step f0 less AC-fitted f0 (step_f0) | -5 to 5 % | +11.24 % | fast_hot | extracted core | missed, pending |
-| Ringing 10 to 20 us after a step, code 31 (stability) | at most 40 nA | 0.014 nA | slow_cold | extracted core | met |
+| Step f0 less AC-fitted f0 (step_f0) | -5 to 5 % | +11.26 % | fast_hot | extracted core | missed, pending |
+| Ringing 10 to 20 us after a step, code 31 (stability) | at most 40 nA | 0.017 nA | slow_cold | extracted core | met |
 | pd release to 2 %, code 4 (startup) | at most 100 us | 25.1 us | slow_cold | extracted core | met |
 | R_path read with the bypass closed, ratio (cal_bypass_closed) | at most 0.8 | 0.54 | fast_hot | extracted core | met |
 | Noise added by the output sensing (sense_noise) | at most 0.5 nA | 0.016 nA | fast_hot | no circuit (sensing only) | met |
-| Worst VCE of every npn13G2, codes 0, 1, 31, three phases (vce_max) | at most 1.5 V | 1.32 V | slow_cold, code 31, supply ramp | extracted core | met |
+| Worst VCE of every npn13G2, power-up at code 31, code 0 and back to 1, pd at code 1 (vce_max) | at most 1.5 V | 1.32 V | slow_cold, power-up (part 1) | extracted core | met |
 | Code 0 to code 12 recovery (recovery_code0) | at most 100 us | 13.4 us | slow_cold | extracted core | met |
-| Model f-3dB less transistor f-3dB, codes 4, 12, 31 (model_f3db) | -3 to 3 % | -5.78 % (-0.74 to -5.66 % at tt) | slow_cold, code 31 | model against extracted core | missed, pending |
+| Model f-3dB less transistor f-3dB, codes 4, 12, 31 (model_f3db) | -3 to 3 % | +0.79 % (-0.10 to +0.63 % at tt) | fast_hot, code 31 | model against extracted core | met |
 | Logic testbench failures, RTL and gates (logic_bench) | at most 0 | 0 | no corner | RTL and gate netlist in Icarus | met |
 | Unknown outputs after reset (logic_reset) | at most 0 | 0 | no corner | RTL and gate netlist in Icarus | met |
 | Routing violations of the test logic (flow_route) | at most 0 | 0 | slow and fast | routed test logic, OpenROAD | met |
 | Worst setup slack, 5 % derate (flow_setup) | at least 0 ns | 39.32 ns | slow | routed test logic, OpenROAD | met |
 | Worst hold slack, 5 % derate (flow_hold) | at least 0 ns | 0.167 ns | fast | routed test logic, OpenROAD | met |
 
-The model reads f-3dB low by 4.5 to 4.8 % at code 12 and 5.4 to 5.8 % at
-code 31 at every corner, and within 1.9 % at code 4. Its Q is 0.56 to
-0.62 where the transistors peak by 0.26 to 0.37 dB, so it counts too
-little of the lag inside the loop (failure log, note 51). The sweep of
-every code at every corner, `make model-sweep`, is recorded in
-`doc/model_sweep.md` (its runs were made on revision 6695bcc, whose model
-and circuit are those of f9d2796); at code 1 the model reads 8.8 to 15.5 % above the
-transistors.
+The model takes its state time constants, losses and the two delays
+inside the loop from a block bench of the loop's admittances with the
+extracted integrators (failure log, note 52). It reads f-3dB within
+-0.14 % to +0.79 % of the transistors at codes 4, 12 and 31 at every
+corner, with Q 0.77 to 0.82. Its flicker corner, measured on the DAC's
+copy of I, is about 4, 11 and 30 kHz at codes 4, 12 and 31 at tt. The
+sweep of every code at every corner, `make model-sweep`, is recorded in
+`doc/model_sweep.md` from runs of revision 8d02e6c, whose model and
+circuit are those of 6d81df8. At code 1 it reads f-3dB 0.3 % above the
+transistors and DC gain about 0.5 dB below them.
 
 Three planted faults were caught in that run. The output-array fault moved
 gain_dc to -1.13 dB to -1.82 dB over the nine runs. The QFB mirror fault
@@ -118,16 +120,27 @@ integrators exceed with 4,864 and which is listed in `signoff/pending`
 INT1 and INT2 alone, which is not built yet and is listed in
 `signoff/pending`. That configuration ended SIGNOFF OPEN.
 
-CI took 41 minutes on 8 cores, against the 30 minutes aimed at. The
-spec check of the whole filter took 31 minutes of wall time and its
-planted faults 6 minutes; the core's configuration (extraction, LVS, DRC
-and its fault) ran beside it. The bench runs took about 12,200 s in all,
-read as wall time of each run from its run folder: vce 4,683 s (27 runs,
-at most 277 s), offset 2,164 s (60 runs), testmode 1,540 s (at most
-543 s), startup 973 s, calwrong 588 s, recovery 566 s, tran 435 s, step
-283 s, model 264 s (9 runs, at most 43 s), ac 251 s, ratio 216 s, noise
-102 s, supply 68 s, flow 59 s, and the logic bench under 1 s. No run took
-over 10 minutes. These are listed in `signoff/pending` (bench_cpu).
+CI took 36 minutes on 8 cores, against the 30 minutes aimed at, which is
+listed in `signoff/pending` (bench_cpu). The following table gives the
+split of that run, read from the time stamps of its run folders.
+
+| Part | Wall time | Notes |
+|---|---|---|
+| Build, tests and `make pex` | 342 s | the extraction and match of INT1 take nearly all of it |
+| Match of the given extracted netlists | 286 s | signoff, before the first bench run |
+| Bench runs | 1,104 s | 7.7 runs at a time on average |
+| Planted faults | 412 s | each fault matches the extracted netlists again (about 260 s) |
+
+The core's configuration (extraction and LVS 326 s, DRC 27 s, its fault
+327 s) ran beside the whole filter's and ended after 673 s. The bench
+runs took about 8,460 s in all, read as the wall time of each run: vce
+1,816 s (6 runs, at most 410 s), testmode 1,584 s (at most 545 s),
+offset 1,278 s (60 runs, at most 27 s), startup 987 s (at most 355 s),
+recovery 596 s, model 570 s (9 runs, each with two ngspice runs side by
+side), tran 381 s, ac 305 s, ratio 249 s, step 203 s, calwrong 184 s,
+noise 145 s, supply 83 s, flow 74 s, and sense and the logic bench 1 s
+each. No run took over 10 minutes. The testmode run spends most of its
+time after the clock edges of the test logic (failure log, note 54).
 
 ## 3 Tools
 
@@ -178,7 +191,9 @@ fast corners:
     make flow
 
 Run the model at every code from 1 to 31 at each corner, with its block
-benches, and record it in `doc/model_sweep.md` (failures too):
+benches, and record it in `doc/model_sweep.md` (failures too). Each
+corner took about 30 minutes on revision 8d02e6c, and the corners run
+one after another:
 
     make model-sweep
 

@@ -125,7 +125,7 @@ drives 1 kOhm and 1 pF at vdd/2, each test pad is loaded by 5 pF and
 ============================
 
 The figures of this section come from the clean-clone CI run of revision
-f9d2796 (``bash .ci/run``, exit 0, 41 minutes on 8 cores). Every bench
+6d81df8 (``bash .ci/run``, exit 0, 36 minutes on 8 cores). Every bench
 there simulates the whole filter with INT1 and INT2 extracted from their
 drawn layout (capacitance only) and every other block as schematic with
 junction areas and estimated wire loads, which the tables call "extracted
@@ -135,7 +135,7 @@ same command. A blank cell is a row that the specification sets at the
 typical corner alone.
 
 The main characteristics at the three sign-off corners are given in the
-following table. Every row but the model's is met at every corner.
+following table. Every row is met at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -188,18 +188,18 @@ following table. Every row but the model's is met at every corner.
      -
    * - Ringing 10 us to 20 us after a step, code 31
      - at most 40 nA
-     - 0.014 nA
-     - 0.003 nA
-     - 0.003 nA
+     - 0.017 nA
+     - 0.004 nA
+     - 0.004 nA
    * - Model f-3dB less transistor f-3dB, worst of codes 4, 12 and 31
      - -3 to 3 %
-     - -5.78 %
-     - -5.66 %
-     - -5.42 %
+     - +0.62 %
+     - +0.63 %
+     - +0.79 %
 
-The model row is missed at codes 12 and 31 at every corner, by up to
-2.8 % past its limit, and stays open (section 5). The DC gain's worst case is code 4 at every corner, and the
-peaking's is code 31.
+The model's worst case is code 31 at every corner (section 5). The DC
+gain's worst case is code 4 at every corner, and the peaking's is code
+31.
 
 The AC response at the typical corner is shown in the figure
 below.
@@ -216,8 +216,8 @@ below.
 The corner is proportional to the code, with I = code x I_REF/48. The
 following table gives the ac bench at tt on revision f825fd2 (command as in
 section 4, extracted core) beside the model's sweep at tt (``make
-model-sweep``, runs made on revision 6695bcc, whose model and circuit are
-those of f9d2796).
+model-sweep``, runs made on revision 8d02e6c, whose model and circuit are
+those of 6d81df8).
 
 .. list-table::
    :header-rows: 1
@@ -233,25 +233,25 @@ those of f9d2796).
      - 38.15 kHz
      - -2.42 dB
      - 0 dB
-     - 43.0 kHz
+     - 38.3 kHz
      - extracted core and model
    * - 4
      - 156.5 kHz
      - -0.66 dB
      - 0.14 dB
-     - 155.4 kHz
+     - 156.8 kHz
      - extracted core and model
    * - 12
      - 469.1 kHz
      - -0.26 dB
      - 0.27 dB
-     - 447.1 kHz
+     - 468.6 kHz
      - extracted core and model
    * - 31
      - 1138.3 kHz
      - -0.14 dB
      - 0.32 dB
-     - 1073.9 kHz
+     - 1145.4 kHz
      - extracted core and model
 
 The ratio of code 31 to code 4 is 7.27 at tt, against 7.75 for an ideal
@@ -264,19 +264,17 @@ setting.
 The model treats each half as the log-domain state-variable biquad in its
 linear currents, with finite beta (the readouts' base current into x), the
 Early conductance of the state-node collectors, the spread between the two
-state capacitors, the lags of the array nodes inside and outside the loop,
-and the shot noise of every branch (the virbiq filter model, sections 1
-and 2). Its parameters (I, X and k, beta, Early voltage, nF VT, junction
-and capacitor units) are fitted at each corner and code to two block
-benches, and the node capacitances are summed from the extracted
-integrators and the other blocks' netlists. The model agrees within 1.9 %
-at code 4 but reads f-3dB 4.5 to 4.8 % low at code 12 and 5.4 to 5.8 % low
-at code 31 in the CI of revision f9d2796, because its Q (0.56 to 0.62) is
-below the transistors', whose peaking of 0.26 to 0.37 dB needs Q near 0.8.
-The lags inside the loop are under-counted, and the row model_f3db stays
-open. At code 1 the model reads 8.8 to 15.5 % above the transistors, and
-its DC gain 0.1 to 1 dB below theirs. Its flicker term has no measured
-corner yet, so its noise is shot noise alone.
+state capacitors, the lags of the array nodes outside the loop, the two
+delays inside it, and the shot and flicker noise of every branch (the
+virbiq filter model, sections 1 and 2). Its parameters are fitted at each
+corner and code to four block benches. The loop bench drives each state
+node of the extracted integrators in turn and gives the state time
+constants, the losses and the two delays, and the flicker bench gives the
+1/f corner of the DAC's copy of I (about 4, 11 and 30 kHz at codes 4, 12
+and 31 at tt). The model agrees with the transistors within -0.14 % to
++0.79 % on f-3dB at codes 4, 12 and 31 at every corner in the CI of
+revision 6d81df8, with its Q at 0.77 to 0.82. At code 1 it reads f-3dB
+0.3 % above the transistors and its DC gain 0.5 to 0.6 dB below theirs.
 
 The tuning law of the model at every corner is shown against the
 transistors in the figure below.
@@ -284,9 +282,9 @@ transistors in the figure below.
 .. figure:: virbiq_tuning.png
 
    f-3dB against code, model sweep of codes 1 to 31 at every corner
-   (``make model-sweep``, runs on revision 6695bcc) against the ac bench
+   (``make model-sweep``, runs on revision 8d02e6c) against the ac bench
    at tt, codes 1, 4, 12 and 31, extracted core (``make plots`` on
-   revision f9d2796).
+   revision f64d461).
 
 6 Noise
 =======
@@ -296,7 +294,7 @@ currents through noiseless elements, so the next stage's input resistance
 adds nothing. The output spectrum is integrated from 1 kHz to 1 MHz and
 divided by the DC gain. The worst corner is fast_hot, where the figure is
 9.16 nA rms against the specification's 10 nA, both in the CI of revision
-f9d2796 and in the run of the figure below on revision f825fd2 (8.97 nA at
+6d81df8 and in the run of the figure below on revision f825fd2 (8.97 nA at
 the output, DC gain 0.978). The output sensing itself adds 0.016 nA at
 fast_hot in that CI run.
 
@@ -311,7 +309,9 @@ fast_hot in that CI run.
 
 The differential output offset is untrimmed. It is judged on 30 fixed-seed
 mismatch samples at tt, as 3 sigma about the mean. The figures of the CI of
-revision f9d2796 are given in the following table.
+revision 6d81df8 are given in the following table. Each sample averages the
+output from 2 us to 4 us of a transient that starts from its own operating
+point.
 
 .. list-table::
    :header-rows: 1
@@ -342,7 +342,9 @@ clk_test by 8 into the square wave sq. The test current I_T steps the input
 by 8 uA at 300 K, steered into inp while sq is high and into inn while it is
 low. The tester first forces 10 uA into tp and out of tn with pd and test_en
 high to read R_path, then divides the step at the pads by R_path and by the
-step current. f0 follows from the time to peak and the overshoot, and the
+step current. The bench reads R_path from two DC points and starts the step
+from the settled operating point in normal mode, with test_en raised at
+t = 0. f0 follows from the time to peak and the overshoot, and the
 settled step gives the DC gain.
 
 The results at code 12 are given in the following table. The step_f0 row is
@@ -364,7 +366,7 @@ not met, and it stays open with its best figure.
      - met
    * - Step f0 less AC-fitted f0
      - -5 to 5 %
-     - +11.24 %
+     - +11.26 %
      - fast_hot
      - not met
    * - R_path read with the bypass closed, ratio
@@ -373,8 +375,8 @@ not met, and it stays open with its best figure.
      - fast_hot
      - met
 
-These figures come from the CI of revision f9d2796 on the extracted core.
-step_f0 read +10.6 % to +11.2 % at the three corners. The AC response
+These figures come from the CI of revision 6d81df8 on the extracted core.
+step_f0 read +10.6 % to +11.3 % at the three corners. The AC response
 carries excess delay from the arrays' nodes, about 66 ns of it outside the
 loop, and this bends the AC fit's f0 more than the step's. Two design
 changes did not close the row. The run of the figure below read R_path
@@ -389,7 +391,7 @@ changes did not close the row. The run of the figure below read R_path
 
 The test logic, virbiq_testctl, is synthesised onto sg13g2_stdcell (12
 cells, 353.8 um2) and simulated in every bench as its kit-cell netlist at
-vddd. Its own checks in the CI of revision f9d2796 are given in the
+vddd. Its own checks in the CI of revision 6d81df8 are given in the
 following table. The testbench and the reset test run in Icarus on the RTL
 and on the gate netlist, against a reference model of the divider, the
 asynchronous reset from test_en low or pd high and the two-stage
@@ -440,7 +442,7 @@ state capacitors. Code 0 removes the tuning current, so the output is not
 specified until a valid code returns. The supply current in power-down is
 not measured by any bench.
 
-The figures of the CI of revision f9d2796 are given in the following
+The figures of the CI of revision 6d81df8 are given in the following
 table.
 
 .. list-table::
@@ -462,11 +464,11 @@ table.
      - 13.4 us
      - slow_cold
      - extracted core
-   * - Worst VCE of every npn13G2, codes 0, 1 and 31, supply ramp, code 0
-       and pd pulse
+   * - Worst VCE of every npn13G2, power-up at code 31, code 0 and back
+       to code 1, pd pulse at code 1
      - at most 1.5 V
      - 1.32 V
-     - slow_cold, code 31, supply ramp
+     - slow_cold, power-up
      - extracted core
 
 10 Layout
@@ -475,7 +477,7 @@ table.
 The drawn core is INT1 and INT2 with their cap_cmim capacitors and junction
 arrays, drawn by a klayout.db script with common-centroid HBT arrays. Magic
 extracts capacitance only. The figures of the core's own configuration in
-the CI of revision f9d2796 are given in the following table.
+the CI of revision 6d81df8 are given in the following table.
 
 .. list-table::
    :header-rows: 1

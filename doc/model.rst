@@ -131,7 +131,7 @@ every corner is ``doc/model_sweep.md``, written by ``make model-sweep``.
 
 Two differences from the transistors remain outside that row. The
 model's DC gain reads 0.0 to 0.16 dB below the transistors' at codes 4
-to 31 and about 0.5 dB below at code 1 (model sweep, revision 8d02e6c,
+to 31 and 0.5 to 0.6 dB below at code 1 (model sweep, revision 8d02e6c,
 against the extracted core). The noise of the DAC's copy has a hump
 between 10 and 300 kHz, about 2.6 times the 1 MHz floor at 100 kHz, which
 a 1/f corner and shot noise do not describe.

@@ -101,7 +101,7 @@ copy of I, is about 4, 11 and 30 kHz at codes 4, 12 and 31 at tt. The
 sweep of every code at every corner, `make model-sweep`, is recorded in
 `doc/model_sweep.md` from runs of revision 8d02e6c, whose model and
 circuit are those of 6d81df8. At code 1 it reads f-3dB 0.3 % above the
-transistors and DC gain about 0.5 dB below them.
+transistors and DC gain 0.5 to 0.6 dB below them.
 
 Three planted faults were caught in that run. The output-array fault moved
 gain_dc to -1.13 dB to -1.82 dB over the nine runs. The QFB mirror fault

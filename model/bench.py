@@ -47,13 +47,13 @@ def evaluate(header, netlist, folder, compare=True):
     # The whole filter and the loop block take longest, so they run side by
     # side, and the short benches follow one at a time.
     whole = spice.start(folder / "ac", whole_filter_deck(header, netlist)) if compare else None
-    circuit = blocks.start_loop(folder / "loop", header, netlist)
+    circuit = blocks.start_block("loop", folder / "loop", header, netlist)
     try:
         transistors = spice.finish(whole, AC_FIGURES) if compare else None
-        tuning = spice.finish(blocks.start_tuning(folder / "tuning", header, netlist), blocks.TUNING)
+        tuning = spice.finish(blocks.start_block("tuning", folder / "tuning", header, netlist), blocks.TUNING)
         names = blocks.UNITS + [f"cmim{index}" for index in range(len(sizes))]
         units = spice.finish(blocks.start_units(folder / "units", header, netlist, tuning, sizes), names)
-        noise = spice.finish(blocks.start_flicker(folder / "flicker", header, netlist), blocks.FLICKER)
+        noise = spice.finish(blocks.start_block("flicker", folder / "flicker", header, netlist), blocks.FLICKER)
         mim = {size: units[f"cmim{index}"] for index, size in enumerate(sizes)}
         parameters, cap = blocks.parameters(cells, tuning, units, mim, noise)
         spice.finish(circuit, [])

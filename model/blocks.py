@@ -55,18 +55,8 @@ def deck_body(name):
 # Decks
 # -----------------------------------------------------------------------------
 
-def start_tuning(folder, header, netlist):
-    title, body = deck_body("tuning.sp")
-    return spice.start(folder, spice.deck(title, body, header, netlist))
-
-
-def start_loop(folder, header, netlist):
-    title, body = deck_body("loop.sp")
-    return spice.start(folder, spice.deck(title, body, header, netlist))
-
-
-def start_flicker(folder, header, netlist):
-    title, body = deck_body("flicker.sp")
+def start_block(name, folder, header, netlist):
+    title, body = deck_body(f"{name}.sp")
     return spice.start(folder, spice.deck(title, body, header, netlist))
 
 

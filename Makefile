@@ -122,7 +122,7 @@ model-sweep: logic layout pex
 # -----------------------------------------------------------------------------
 # Nodeset of the transient benches
 # -----------------------------------------------------------------------------
-# Settled operating points at every corner and at the codes that the
+# Settled operating points at tt and slow_cold and at the codes that the
 # transient benches start from, written into their nodeset include. Run it
 # again after a change to a schematic or to the layout, since a stale table
 # only slows the operating point down. fast_hot gets no table, because there

@@ -46,8 +46,8 @@ echo "$&rpath" > rpath.txt
 tran 50n 11.2u 0 50n
 let vd = v(tp) - v(tn)
 let sq = v(xdut.sqh)
-* ngspice repeats time points at breakpoints; the tester samples evenly.
-linearize vd sq
+* Write the raw time points. A record linearized to 50 ns placed the sq
+* edge 21 ns late, and the reading refuses an edge it cannot resolve.
 wrdata tran.dat vd sq
 .endc
 .end

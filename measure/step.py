@@ -15,6 +15,11 @@ SETTLED_PART = 0.1
 # counts as whole when it reaches 98 % of its expected length.
 WHOLE_PART = 0.98
 
+# The samples around the edge must lie within 0.2 % of the time to peak,
+# so that the edge is placed within 0.1 % of it. A record linearized to
+# 50 ns read the time to peak 21 ns short.
+EDGE_PART = 2e-3
+
 
 def edges(time, square):
     low, high = square.min(), square.max()
@@ -27,7 +32,7 @@ def edges(time, square):
     before, after = square[crossings], square[crossings + 1]
     times = start + (level - before) * (stop - start) / (after - before)
     directions = np.where(above[crossings + 1], 1, -1)
-    return times, directions
+    return times, directions, stop - start
 
 
 def half_period(times, time_end, window=None):
@@ -65,7 +70,7 @@ def vertex(time, values, index, sense):
 
 
 def measure(time, response, square, istep, rpath, window=None):
-    times, directions = edges(time, square)
+    times, directions, spans = edges(time, square)
     chosen, stop = half_period(times, time[-1], window)
     edge, direction = times[chosen], directions[chosen]
     length = stop - edge
@@ -97,6 +102,9 @@ def measure(time, response, square, istep, rpath, window=None):
 
     # second-order reading
     peak_delay = peak_time - edge
+    if spans[chosen] > EDGE_PART * peak_delay:
+        raise MeasureError(f"square-wave edge not resolved: samples {spans[chosen] * 1e9:.3g} ns "
+                           f"apart around it against a time to peak of {peak_delay * 1e9:.4g} ns")
     decay = np.log(overshoot)
     zeta = -decay / np.sqrt(np.pi**2 + decay**2)
     f0 = np.pi / peak_delay / np.sqrt(1 - zeta**2) / (2 * np.pi)
@@ -110,7 +118,7 @@ def measure(time, response, square, istep, rpath, window=None):
 
 
 def load(path, response="vd", square="sq"):
-    data = wrdata.read(path, require=["time", response, square])
+    data = wrdata.read(path, require=["time", response, square], repeats=True)
     return data["time"], data[response], data[square]
 
 

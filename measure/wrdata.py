@@ -38,7 +38,7 @@ def _columns(names, path):
     return columns
 
 
-def read(path, require=()):
+def read(path, require=(), repeats=False):
     try:
         with open(path, encoding="utf-8", errors="replace") as stream:
             lines = stream.read().splitlines()
@@ -77,11 +77,16 @@ def read(path, require=()):
     table = np.array(rows)
 
     # scale
+    # A raw ngspice transient writes each breakpoint's time twice. With
+    # repeats, the later row of each pair is kept as the value going on.
     scale = table[:, 0]
-    falls = np.flatnonzero(np.diff(scale) <= 0)
+    steps = np.diff(scale)
+    falls = np.flatnonzero(steps < 0 if repeats else steps <= 0)
     if falls.size:
         number = numbered[falls[0] + 2][0]
         raise WrdataError(f"{path}:{number}: {names[0]} does not increase")
+    if repeats:
+        table = table[np.r_[steps > 0, True]]
 
     # vectors
     data = {}

@@ -125,7 +125,7 @@ def step_record(folder, temperature):
         ac = acfit.measure(*acfit.load(folder / "ac.dat"))
         time, response, square = step.load(folder / "tran.dat")
         tran = step.measure(time, response, square, istep, rpath, HALF_PERIOD)
-        edges, _ = step.edges(time, square)
+        edges, _, _ = step.edges(time, square)
         chosen, _ = step.half_period(edges, time[-1], HALF_PERIOD)
     except MeasureError as error:
         raise PlotError(str(error)) from None

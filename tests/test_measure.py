@@ -52,18 +52,19 @@ def unit_step(t, f0, q):
     return np.where(t > 0, 1 - np.exp(-zeta * omega * np.maximum(t, 0)) * ring, 0.0)
 
 
-def step_run(edges, f0s, stop, q=Q_BW, gain=GAIN, first=1, seed=1):
-    # coarse, uneven steps with every ramp sampled at its ends
-    rng = np.random.default_rng(seed)
-    time = np.cumsum(np.r_[0, 40e-9 * (0.5 + rng.random(int(stop / 20e-9)))])
-    ramps = np.concatenate([[edge - 5e-9, edge + 5e-9] for edge in edges])
+def step_run(edges, f0s, stop, q=Q_BW, gain=GAIN, first=1, seed=1, time=None):
+    # coarse, uneven steps with every 1 ns ramp sampled at its ends
+    if time is None:
+        rng = np.random.default_rng(seed)
+        time = np.cumsum(np.r_[0, 40e-9 * (0.5 + rng.random(int(stop / 20e-9)))])
+    ramps = np.concatenate([[edge - 0.5e-9, edge + 0.5e-9] for edge in edges])
     time = np.unique(np.r_[time[time < stop], ramps, stop])
 
     square = np.zeros_like(time)
     response = np.full_like(time, 0.3)
     direction = first
     for edge, f0 in zip(edges, f0s):
-        square += direction * np.clip((time - edge) / 10e-9 + 0.5, 0, 1)
+        square += direction * np.clip((time - edge) / 1e-9 + 0.5, 0, 1)
         response += -RPATH * ISTEP * direction * gain * unit_step(time - edge, f0, q)
         direction = -direction
     return time, response, square
@@ -138,6 +139,23 @@ def test_read_rejects_missing_file_and_vector(tmp_path):
         wrdata.read(tmp_path / "absent.dat")
     with pytest.raises(MeasureError, match="no vector 'vout'"):
         wrdata.read(CASES / "rlc_ac.dat", require=["vout"])
+
+
+def test_read_keeps_later_row_of_repeated_time(tmp_path):
+    # a raw transient writes each breakpoint's time twice
+    path = write(tmp_path / "tran.dat", ["time", "vd"],
+                 [[0, 1e-9, 1e-9, 2e-9], [0.1, 0.2, 0.3, 0.4]])
+    with pytest.raises(MeasureError, match=r"tran.dat:4: time does not increase"):
+        wrdata.read(path)
+    data = wrdata.read(path, repeats=True)
+    assert list(data["time"]) == [0, 1e-9, 2e-9]
+    assert list(data["vd"]) == [0.1, 0.3, 0.4]
+
+
+def test_read_repeats_still_rejects_falling_time(tmp_path):
+    path = write(tmp_path / "tran.dat", ["time", "vd"], [[0, 2e-9, 1e-9], [0.1, 0.2, 0.3]])
+    with pytest.raises(MeasureError, match=r"tran.dat:4: time does not increase"):
+        wrdata.read(path, repeats=True)
 
 
 def test_read_rejects_garbled_file():
@@ -274,6 +292,28 @@ def test_step_half_period_picks_last_whole_one():
 def test_step_one_edge_short_record_fails():
     with pytest.raises(MeasureError, match="before a whole half period"):
         step.measure(*step_run([5e-6], [F0], 8e-6), ISTEP, RPATH, window=4e-6)
+
+
+EDGE = 7.0035e-6
+GRID = np.arange(0, 15.2e-6, 50e-9)
+
+
+def test_step_edge_off_grid():
+    # 50 ns steps, and the sq edge 3.5 ns after one of them with its ramp sampled
+    time, response, square = step_run([EDGE], [F0], 15.2e-6, time=GRID)
+    assert step.edges(time, square)[0][0] == pytest.approx(EDGE, abs=1e-12)
+    result = step.measure(time, response, square, ISTEP, RPATH, window=8e-6)
+    assert result["tp_us"] == pytest.approx(1e6 / (F0 * np.sqrt(2)), abs=1e-3)
+    assert result["f0_step_khz"] == pytest.approx(480, rel=1e-3)
+
+
+def test_step_linearized_edge_fails():
+    # the same record on the 50 ns grid alone places the edge 21.5 ns late
+    time, response, square = step_run([EDGE], [F0], 15.2e-6, time=GRID)
+    square, response = np.interp(GRID, time, square), np.interp(GRID, time, response)
+    assert step.edges(GRID, square)[0][0] == pytest.approx(EDGE + 21.5e-9, abs=1e-12)
+    with pytest.raises(MeasureError, match="not resolved: samples 50 ns apart"):
+        step.measure(GRID, response, square, ISTEP, RPATH, window=8e-6)
 
 
 # -----------------------------------------------------------------------------

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import MeasureError, acfit, step, wrdata
+from measure import MeasureError, acfit, step, testmode, wrdata
 from plots import PlotError
 
 CODES = range(1, 32)
@@ -122,9 +122,9 @@ def step_record(folder, temperature):
     if not (math.isfinite(rpath) and rpath > 0):
         raise PlotError(f"{folder}: R_path {rpath:g} is not positive")
     try:
-        ac = acfit.measure(*acfit.load(folder / "ac.dat"))
+        freq, h = acfit.load(folder / "ac.dat")
         time, response, square = step.load(folder / "tran.dat")
-        tran = step.measure(time, response, square, istep, rpath, HALF_PERIOD)
+        figures = testmode.reading(freq, h, time, response, square, istep, rpath, HALF_PERIOD)
         edges, _, _ = step.edges(time, square)
         chosen, _ = step.half_period(edges, time[-1], HALF_PERIOD)
     except MeasureError as error:
@@ -135,8 +135,6 @@ def step_record(folder, temperature):
         "square":      square,
         "edge":        edges[chosen],
         "rpath":       rpath,
-        "f0_err_pct":  100 * (tran["f0_step_khz"] - ac["f0_fit_khz"]) / ac["f0_fit_khz"],
-        "gain_err_db": tran["step_gain_db"] - ac["gain_dc_db"],
-        **tran,
-        **{name: ac[name] for name in ("gain_dc_db", "f0_fit_khz", "q_fit")},
+        "gain_err_db": figures["step_gain_err_db"],
+        **figures,
     }

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT))
 
-from measure import MeasureError, acfit, step, testmode, thd, wrdata  # noqa: E402
+from measure import MeasureError, acfit, lagfit, step, testmode, thd, wrdata  # noqa: E402
 from commands import command, figures  # noqa: E402
 
 F0     = 480e3
@@ -227,6 +227,73 @@ def test_acfit_ratio(tmp_path, capsys):
 
 
 # -----------------------------------------------------------------------------
+# AC fit with a pole and a delay
+# -----------------------------------------------------------------------------
+
+LAG_F0    = 418.2e3
+LAG_Q     = 0.83
+LAG_POLE  = 82e-9
+LAG_DELAY = 75e-9
+
+
+def lag_ac(pole=LAG_POLE, delay=LAG_DELAY, gain=GAIN):
+    freq = 10 ** np.arange(3, np.log10(20e6) + 1e-9, 1 / 40)
+    return freq, lagfit.response(freq, gain, LAG_F0, LAG_Q, pole, delay)
+
+
+@pytest.mark.parametrize("pole, delay", [(LAG_POLE, LAG_DELAY), (0, 150e-9), (150e-9, 0), (0, 0)])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_lagfit_known_pole_and_delay(pole, delay, sign):
+    freq, h = lag_ac(pole, delay)
+    result = lagfit.measure(freq, sign * h)
+    assert result["f0_fit_khz"] == pytest.approx(LAG_F0 / 1e3, rel=1e-3)
+    assert result["q_fit"] == pytest.approx(LAG_Q, rel=1e-3)
+    assert result["pole_ns"] == pytest.approx(pole * 1e9, abs=0.1)
+    assert result["delay_ns"] == pytest.approx(delay * 1e9, abs=0.1)
+    assert result["gain_fit_db"] == pytest.approx(20 * np.log10(GAIN), abs=1e-4)
+    assert result["fit_rms"] < 1e-6
+    assert abs(result["f0_drift_pct"]) < 1e-3
+
+
+def test_lagfit_real_file():
+    result = lagfit.measure(*acfit.load(CASES / "rlc_ac.dat"))
+    assert result["f0_fit_khz"] == pytest.approx(100, rel=1e-4)
+    assert result["q_fit"] == pytest.approx(1, rel=1e-4)
+    assert abs(result["pole_ns"]) < 0.1 and abs(result["delay_ns"]) < 0.1
+
+
+@pytest.mark.parametrize("extra, drift", [
+    # three more poles of 50 ns raise f0 with the band, a feedthrough lowers it
+    (lambda s, h: h / (1 + 50e-9 * s) ** 3, "[+]1.1"),
+    (lambda s, h: h + 0.02, "-1.5"),
+])
+def test_lagfit_refuses_band_drift(extra, drift):
+    freq, h = lag_ac(0, 0, gain=1)
+    with pytest.raises(MeasureError, match=f"f0 moves {drift}"):
+        lagfit.measure(freq, extra(2j * np.pi * freq, h))
+
+
+def test_lagfit_refuses_poor_fit():
+    # fourth-order Butterworth: f0 holds within the bands, the error does not
+    freq = lag_ac()[0]
+    h = acfit.lowpass(freq, 1, LAG_F0, 0.5412) * acfit.lowpass(freq, 1, LAG_F0, 1.3066)
+    with pytest.raises(MeasureError, match="rms log error of 0.07"):
+        lagfit.measure(freq, h)
+
+
+def test_lagfit_short_sweep_fails():
+    freq, h = lag_ac()
+    with pytest.raises(MeasureError, match="below 4 times"):
+        lagfit.measure(freq[freq < 1.5e6], h[freq < 1.5e6])
+
+
+def test_lagfit_real_vector_fails():
+    freq, h = lag_ac()
+    with pytest.raises(MeasureError, match="real"):
+        lagfit.measure(freq, np.abs(h))
+
+
+# -----------------------------------------------------------------------------
 # Step reading
 # -----------------------------------------------------------------------------
 
@@ -349,11 +416,27 @@ def test_testmode_end_to_end(tmp_path):
     run = command("testmode", "--ac", ac, "--tran", tran, "--rpath", RPATH, "--istep", ISTEP)
     assert run.returncode == 0, run.stderr
     result = figures(run.stdout)
-    assert list(result) == ["step_gain_err_db", "f0_err_pct", "step_gain_db",
-                            "gain_dc_db", "f0_step_khz", "f0_fit_khz"]
+    assert list(result) == ["step_gain_err_db", "f0_err_pct", "step_gain_db", "gain_dc_db",
+                            "f0_step_khz", "q_step", "tp_us", "overshoot_pct",
+                            "gain_fit_db", "f0_fit_khz", "q_fit", "pole_ns", "delay_ns",
+                            "fit_rms", "f0_drift_pct"]
     assert result["step_gain_err_db"] == pytest.approx(20 * np.log10(GAIN / 0.9), abs=0.01)
     assert result["f0_err_pct"] == pytest.approx(100 * (490 / 480 - 1), abs=0.5)
     assert result["f0_fit_khz"] == pytest.approx(480, rel=1e-5)
+
+
+def test_testmode_against_lagging_ac(tmp_path):
+    # the step reading is set against the biquad of the fit, not its lags
+    ac = write_ac(tmp_path / "ac.dat", *lag_ac())
+    time, response, square = step_run([EDGE], [400e3], 15.2e-6, time=GRID)
+    tran = write(tmp_path / "tran.dat", ["time", "vd", "sq"], [time, response, square])
+    run = command("testmode", "--ac", ac, "--tran", tran, "--rpath", RPATH, "--istep", ISTEP,
+                  "--half-period", 8e-6)
+    assert run.returncode == 0, run.stderr
+    result = figures(run.stdout)
+    assert result["f0_err_pct"] == pytest.approx(100 * (400e3 / LAG_F0 - 1), abs=0.1)
+    assert result["pole_ns"] == pytest.approx(82, abs=0.01)
+    assert result["delay_ns"] == pytest.approx(75, abs=0.01)
 
 
 def test_thd_command(tmp_path):
@@ -367,6 +450,10 @@ def test_thd_command(tmp_path):
 @pytest.mark.parametrize("module, args", [
     ("acfit", ["absent.dat"]),
     ("acfit", [CASES / "garbled.dat"]),
+    ("lagfit", ["absent.dat"]),
+    ("lagfit", [CASES / "garbled.dat"]),
+    ("testmode", ["--ac", CASES / "rlc_ac.dat", "--tran", CASES / "garbled.dat",
+                  "--istep", 1e-6, "--rpath", 1e3]),
     ("step", [CASES / "rlc_ac.dat", "--istep", 1e-6, "--rpath", 1e3]),
     ("thd", [CASES / "garbled.dat", "--freq", 1e3]),
 ])

@@ -13,15 +13,21 @@ virbiq testmode: step gain and f0 read by the tester against the AC fit
 * two DC points with pd and test_en high (enc), the tester's calibration
 * current off and on. The transient starts from the settled operating
 * point in normal mode and raises test_en at t = 0 (ent). The tester then
-* gives six clocks of 1 MHz from 2 us: two release the synchroniser, the
-* third turns I_T on into inn, and the sixth sets sq, which steps I_T into
-* inp. The clock then stays low, and the run ends one half period (4 us)
-* after that edge.
+* gives five clocks of 1 MHz from 2 us: two release the synchroniser, the
+* third turns I_T on into inn, and the fourth and fifth count. The sixth
+* clock, at 10 us, sets sq, which steps I_T into inp. The clock then stays
+* low, and the run ends 8.2 us after that edge.
+*
+* The sixth clock waits 6 us after the inn step and the reading takes 8 us
+* after the sq edge, so that the ringing at Q 0.85 has died to well under
+* 0.1 % of the step in both level windows. A clock edge costs about 290
+* time points and a quiet microsecond about 20, so the wait is quiet time.
 venc   enc   0     dc 0
 vent   ent   0     dc 0 pwl(0 0 10n 1)
 bpd    pds   0     v = {vddd}*v(enc)
 bte    tes   0     v = {vddd}*min(v(enc) + v(ent), 1)
-vclk   clks  0     dc 0 pulse(0 {vddd} 2u 5n 5n 495n 1u 6)
+vclk   clks  clk6  dc 0 pulse(0 {vddd} 2u  5n 5n 495n 1u 5)
+vclk6  clk6  0     dc 0 pulse(0 {vddd} 10u 5n 5n 495n 1u 1)
 
 * calibration current, swept by the DC points
 ical   tn    tp    dc 0
@@ -43,7 +49,7 @@ let vd = v(tp) - v(tn)
 let rpath = (vd[1] - vd[0])/(2*10u)
 print rpath
 echo "$&rpath" > rpath.txt
-tran 50n 11.2u 0 50n
+tran 50n 18.2u 0 50n
 let vd = v(tp) - v(tn)
 let sq = v(xdut.sqh)
 * Write the raw time points. A record linearized to 50 ns placed the sq

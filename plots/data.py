@@ -14,9 +14,9 @@ from plots import PlotError
 
 CODES = range(1, 32)
 
-# The tester's half period and step current, as in the testmode bench's post
-# command of the sign-off configuration.
-HALF_PERIOD = 4e-6
+# The tester's window after the step and its step current, as in the
+# testmode bench's post command of the sign-off configuration.
+HALF_PERIOD = 8e-6
 ISTEP_300K  = 8e-6
 
 

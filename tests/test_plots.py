@@ -123,7 +123,7 @@ def write_testmode(folder, ac_f0=F0, rpath=RPATH):
     folder.mkdir(exist_ok=True)
     freq = 10 ** np.arange(3, 7 + 1e-9, 1 / 40)
     write_ac(folder / "ac.dat", freq, acfit.lowpass(freq, GAIN, ac_f0, Q_BW))
-    time, response, square = step_run([10e-6], [F0], 14e-6)
+    time, response, square = step_run([10e-6], [F0], 18.2e-6)
     write(folder / "tran.dat", ["time", "vd", "sq"], [time, response, square])
     (folder / "rpath.txt").write_text(f"{rpath}\n")
     return folder

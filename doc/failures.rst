@@ -774,3 +774,60 @@ converge within 60 or 500 iterations, and the gmin stepping that followed
 took 141 s, where a whole run from the harness nodeset took 30 s. The
 tables are written for tt and slow_cold only, and each table switches
 Newton on itself, so a run with no matching table is solved as before.
+
+56 The step's edge was read 21 ns late
+======================================
+
+The testmode bench wrote its record linearized to 50 ns, so the sq edge,
+which the level shifter drives within a nanosecond, was placed midway
+between two samples. On the raw record of the tt run of revision f5a989e
+the 50 ns record reads the step's f0 at 383.5 kHz against 378.5 kHz from
+the true edge at 10.0035 us. The deck now writes the raw time points, the
+reader keeps the later row of a repeated breakpoint time, and the step
+reading refuses an edge whose neighbouring samples lie more than 0.2 % of
+the time to peak apart. In the runs they lie 9 to 17 ps apart.
+
+57 The AC fit took the excess lag as a lower f0
+===============================================
+
+The fit of gain, f0 and Q read f0 343.8 kHz and Q 1.16 at tt with an rms
+log error of 0.26, because the arrays' lag bends the phase. The fit is
+now a biquad with one real pole and a delay over the band up to three
+times f-3dB. On the same record it reads 418.5 kHz, Q 0.83, 82.3 ns and
+74.8 ns with an rms log error of 0.0016, and f0 moves 0.41 % from the band
+up to 2 to the band up to 4 times f-3dB. A fit whose f0 moves more than
+0.5 % between those bands, or whose rms log error passes 0.01, is refused.
+
+58 The step's levels were still moving
+======================================
+
+The sq edge came three clocks after the inn step, when the output still
+drifted by about 1 % of the step, and the 4 us window ended while the step
+still rang. On the tt run of revision f5a989e a 4 us window reads the
+step's f0 at 376.4 kHz against 378.5 kHz with 8 us (342.5 against
+346.3 kHz at slow_cold). The sixth clock now comes at 10 us, 6 us after
+the inn step, and the reading takes 8 us after the edge. The drift in the
+0.5 us before the edge is 1.7 uV at tt. The quiet time adds about 140
+time points, and the runs took 450 to 523 s.
+
+59 Third attempt on step_f0: the output collector node
+======================================================
+
+With the step read from its true edge against the fit with a pole and a
+delay (notes 56 to 58), step_f0 reads -9.3 % to -10.0 %, and the fit puts
+157 ns of excess lag in the response at tt (82.3 ns pole, 74.8 ns delay).
+The largest single cut that note 47 names is the output arrays' collector
+node, which a regulated output cascode would hold still. Its bound was
+run first, on a copy of the testmode run of revision f5a989e at tt
+(outside CI): each output cascode's gate was driven by an ideal amplifier
+of gain 30 that held its collector node at its operating level. The lag
+fell by 12.6 ns to 142.8 ns (79.7 ns pole, 63.1 ns delay, f0 429.3 kHz,
+Q 0.81), peaking fell from 0.27 to 0.19 dB, and step_f0 read -8.58 %
+against -9.57 % (the fit's f0 moved 0.56 % between its 2x and 4x bands,
+so the row's reading refuses that record, and the figure was read from
+the 3x band by hand). A transistor booster would add a bias branch, a
+power-down path and a loop of its own at the output's VCE for at most one
+point of the ten that the row needs, so it was not built. Halving the
+lag needs fewer DC-path junctions, since the lag is the arrays' junction
+capacitance at their currents (review log, finding E3), and step_f0 stays
+in signoff/pending with its three attempts (notes 24, 37 and this one).

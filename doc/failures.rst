@@ -831,3 +831,30 @@ point of the ten that the row needs, so it was not built. Halving the
 lag needs fewer DC-path junctions, since the lag is the arrays' junction
 capacitance at their currents (review log, finding E3), and step_f0 stays
 in signoff/pending with its three attempts (notes 24, 37 and this one).
+
+60 First attempt on gain_dc_code1: a slow base-current return
+=============================================================
+
+The DC gain falls as 1/code because the two readouts draw about 30 nA
+of base current from each x whatever the code (review log, findings C3
+and E4). The first attempt, run on a branch outside the product, added a
+block beside the core for each half: 32 units on the replica xr carried
+a copy of x at the readouts' density, a PMOS mirror fed that copy into a
+second 32-unit array whose base an NMOS follower drove, and a 1:12 PMOS
+mirror returned the follower's current, the array's base current, into x.
+The ratio was 12 rather than 18 because the follower of INT1's sink
+already returns y/beta through gy. `signoff sim` of the ac bench with the
+extracted core read the DC gain at code 1 at -0.19 dB (tt), -0.29 dB
+(slow_cold) and -0.18 dB (fast_hot), against -2.42 dB and -2.91 dB before,
+with 128 npn13G2 more. Two faults kept it out. The follower carries only
+the base current, about 2 nA, into the base capacitance of its array, so
+the return rolls off within the passband at code 1: its gain fell by
+about 16 % between 5 and 100 kHz, and f-3dB at code 1 read 31.3 kHz at tt
+against 39.1 kHz, so the error moved from DC into the passband rather
+than going. A first cut with 1 pF across the follower read +1.49 dB and
+f-3dB 11.7 kHz. The vce run at slow_cold, part 1, also stopped at its
+3,000-point limit at 48.7 us and printed no figure. A return that follows
+the signal needs the follower biased well above the base current with
+that bias taken out again, or readouts that draw less from x, and the
+next attempt starts there. gain_dc_code1 stays in signoff/pending with
+this attempt recorded.

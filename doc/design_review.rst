@@ -475,3 +475,95 @@ point in 12 minutes; the third ended all three codes in 23 s to 35 s each
 and read the same -1.10 dB at code 4, f-3dB 511.1 kHz at code 12 and
 peaking 0.61 dB at code 31. The other benches were not run at the
 crossings.
+
+11 Findings on the drawn core and its repairs
+=============================================
+
+The drawn core and the repairs that followed it were read against the
+clean-clone runs of the sign-off and against copies of their decks. The
+table below keeps each finding with its failing case, the fix in this
+revision and the run or row that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - virbiq_core at every corner: its row f3db_c12 sat on the whole
+       filter's ac bench, which holds seven blocks with no layout, and a
+       configuration of kind analog judges only benches of drawn cells.
+     - serious
+     - The row reads the bench core_ac: INT1 and INT2 alone, extracted,
+       with PTAT sources and kit devices at the blocks' densities standing
+       in for the input cell, the DAC's copies and sinks, the cascode-gate
+       replicas, QFB's damping sinks and OUT. It reads f-3dB of v(y) over
+       v(u). ``signoff sim`` of core_ac read 427.7, 468.3 and 517.1 kHz at
+       slow_cold, tt and fast_hot on revision 0f8cfd6, against 426.9, 469.1
+       and 519.0 kHz from the whole filter.
+     - Row f3db_c12 of signoff/virbiq_core.toml at every corner.
+   * - C2
+     - Code 12: the AC fit of gain, f0 and Q took about 150 ns of excess
+       lag as a lower f0 (343.8 kHz at tt, rms log error 0.26), so
+       step_f0 read +11 %.
+     - serious
+     - The fit takes gain, f0, Q, one real pole and a delay, and refuses a
+       poor fit (E2).
+     - Row step_f0; fit tests of measure.lagfit.
+   * - C3
+     - tt, ac bench: DC gain -2.42 dB at code 1, -1.26 dB at 2 and -0.66 dB
+       at 4; -2.91 dB at code 1 at slow_cold. The readouts draw about
+       30 nA from each x whatever the code.
+     - serious
+     - Open. A first base-current return into x met the DC gain but
+       rolled off within the passband at code 1 and stopped a vce run, so
+       it was not taken (failure log, note 60).
+     - Project row gain_dc_code1, listed in signoff/pending.
+   * - C6
+     - tt: the output drifted 0.22 mV in the 0.5 us before the sq edge and
+       still rang at the end of the 4 us window.
+     - minor
+     - The sixth clock comes 6 us after the inn step and the reading takes
+       8 us after the edge. The drift is 1.7 uV at tt.
+     - Row step_f0, every corner (failure log, note 58).
+   * - E1
+     - The record linearized to 50 ns placed the sq edge 21 ns late, so the
+       step's f0 read 1.3 % high.
+     - serious
+     - The deck writes the raw time points, and the reading refuses an
+       edge that it cannot resolve.
+     - Row step_f0; step tests with an edge 3.5 ns off a 50 ns grid.
+   * - E2
+     - A fit with a delay alone moved f0 with its band, from 407.6 to
+       387.8 kHz between the 2x and 5x bands at tt.
+     - serious
+     - A biquad with one real pole and a delay over the band up to 3 times
+       f-3dB. A fit whose f0 moves more than 0.5 % between the 2x and 4x
+       bands is refused. step_f0 read -9.57 % (tt), -9.32 % (slow_cold)
+       and -9.99 % (fast_hot) in ``signoff sim`` of revision f5a989e, its
+       true figure.
+     - Row step_f0; fit tests with known pole and delay, with neither,
+       with drifts both ways and with a poor fit refused.
+   * - E3
+     - The design review's reading of the repairs (Review of the repairs,
+       E3) puts the step at -5.4 % with half the excess lag and -3 % with a
+       quarter. The largest single cut, the
+       output collector node, took 12.6 of the 157 ns with an ideal
+       regulated cascode and read -8.58 % at tt.
+     - serious
+     - None in this revision. The lag is the arrays' junction capacitance
+       at their currents, set by the 288 units on each DC-path junction
+       that the offset row needs, so 5 % needs fewer DC-path junctions.
+       The row stays open with three recorded attempts (failure log,
+       notes 24, 37 and 59).
+     - Row step_f0, listed in signoff/pending.
+   * - E4
+     - Code 1: injecting a fixed 29.8 nA into each x moves the DC gain from
+       -2.42 to -1.21 dB (tt) only, because the base current grows with x.
+     - serious
+     - Open with C3. The return must follow x and beta over the passband.
+     - Project row gain_dc_code1, listed in signoff/pending.

@@ -125,7 +125,7 @@ drives 1 kOhm and 1 pF at vdd/2, each test pad is loaded by 5 pF and
 ============================
 
 The figures of this section come from the clean-clone CI run of revision
-6d81df8 (``bash .ci/run``, exit 0, 36 minutes on 8 cores). Every bench
+a8ba363 (``bash .ci/run``, exit 0, 37 minutes on 8 cores). Every bench
 there simulates the whole filter with INT1 and INT2 extracted from their
 drawn layout (capacitance only) and every other block as schematic with
 junction areas and estimated wire loads, which the tables call "extracted
@@ -135,7 +135,9 @@ same command. A blank cell is a row that the specification sets at the
 typical corner alone.
 
 The main characteristics at the three sign-off corners are given in the
-following table. Every row is met at every corner.
+following table. Every row of the specification is met at every corner.
+The project's own row at code 1 is not met, because the readouts' base
+current at x does not scale with the tuning current (section 5).
 
 .. list-table::
    :header-rows: 1
@@ -166,6 +168,11 @@ following table. Every row is met at every corner.
      - -0.80 dB
      - -0.66 dB
      - -0.50 dB
+   * - DC gain at code 1 (the project's own row, not met)
+     - -1 to 1 dB
+     - -2.91 dB
+     - -2.42 dB
+     - -1.88 dB
    * - Passband peaking, worst of codes 4, 12 and 31
      - at most 1 dB
      - 0.31 dB
@@ -259,7 +266,10 @@ law. The DC gain falls at low codes because the readouts of INT1 and the
 output cell draw base currents from the state nodes that do not scale with
 I. At code 1 this gives -2.42 dB at tt, outside the 1 dB that the rows at
 codes 4, 12 and 31 hold, and code 1 is therefore the least accurate valid
-setting.
+setting. The project's row gain_dc_code1 holds code 1 to the same 1 dB and
+is not met (section 4). A first return of the readouts' base current into
+x met the DC gain but rolled off within the passband at code 1, so it was
+not taken.
 
 The model treats each half as the log-domain state-variable biquad in its
 linear currents, with finite beta (the readouts' base current into x), the
@@ -273,7 +283,7 @@ constants, the losses and the two delays, and the flicker bench gives the
 1/f corner of the DAC's copy of I (about 4, 11 and 30 kHz at codes 4, 12
 and 31 at tt). The model agrees with the transistors within -0.14 % to
 +0.79 % on f-3dB at codes 4, 12 and 31 at every corner in the CI of
-revision 6d81df8, with its Q at 0.77 to 0.82. At code 1 it reads f-3dB
+revision a8ba363, with its Q at 0.77 to 0.82. At code 1 it reads f-3dB
 0.3 % above the transistors and its DC gain 0.5 to 0.6 dB below theirs.
 
 The tuning law of the model at every corner is shown against the
@@ -294,7 +304,7 @@ currents through noiseless elements, so the next stage's input resistance
 adds nothing. The output spectrum is integrated from 1 kHz to 1 MHz and
 divided by the DC gain. The worst corner is fast_hot, where the figure is
 9.16 nA rms against the specification's 10 nA, both in the CI of revision
-6d81df8 and in the run of the figure below on revision f825fd2 (8.97 nA at
+a8ba363 and in the run of the figure below on revision f825fd2 (8.97 nA at
 the output, DC gain 0.978). The output sensing itself adds 0.016 nA at
 fast_hot in that CI run.
 
@@ -309,7 +319,7 @@ fast_hot in that CI run.
 
 The differential output offset is untrimmed. It is judged on 30 fixed-seed
 mismatch samples at tt, as 3 sigma about the mean. The figures of the CI of
-revision 6d81df8 are given in the following table. Each sample averages the
+revision a8ba363 are given in the following table. Each sample averages the
 output from 2 us to 4 us of a transient that starts from its own operating
 point.
 
@@ -345,7 +355,12 @@ high to read R_path, then divides the step at the pads by R_path and by the
 step current. The bench reads R_path from two DC points and starts the step
 from the settled operating point in normal mode, with test_en raised at
 t = 0. f0 follows from the time to peak and the overshoot, and the
-settled step gives the DC gain.
+settled step gives the DC gain. The tester's clock stops after the sq edge,
+and the reading takes the 8 us that follow it. The edge is read from the
+raw time points of the run. The AC response that step_f0 compares against
+is fitted with a biquad, one real pole and a delay over the band up to 3
+times f-3dB, and a fit whose f0 moves more than 0.5 % between the bands up
+to 2 and 4 times f-3dB is refused.
 
 The results at code 12 are given in the following table. The step_f0 row is
 not met, and it stays open with its best figure.
@@ -361,12 +376,12 @@ not met, and it stays open with its best figure.
      - Status
    * - Step gain less AC DC gain
      - -0.5 to 0.5 dB
-     - -0.27 dB
+     - -0.26 dB
      - slow_cold
      - met
    * - Step f0 less AC-fitted f0
      - -5 to 5 %
-     - +11.26 %
+     - -9.99 %
      - fast_hot
      - not met
    * - R_path read with the bypass closed, ratio
@@ -375,23 +390,26 @@ not met, and it stays open with its best figure.
      - fast_hot
      - met
 
-These figures come from the CI of revision 6d81df8 on the extracted core.
-step_f0 read +10.6 % to +11.3 % at the three corners. The AC response
-carries excess delay from the arrays' nodes, about 66 ns of it outside the
-loop, and this bends the AC fit's f0 more than the step's. Two design
-changes did not close the row. The run of the figure below read R_path
-2996.8 Ohm, step f0 381.7 kHz against an AC-fitted f0 of 343.8 kHz
-(+11.02 %), and a step gain of -0.44 dB against an AC DC gain of -0.26 dB.
+These figures come from the CI of revision a8ba363 on the extracted core.
+step_f0 read -9.57 % at tt, -9.32 % at slow_cold and -9.99 % at fast_hot,
+which is its true figure. At tt the fit gives f0 418.5 kHz, Q 0.83, a
+pole of 82.3 ns and a delay of 74.8 ns with an rms log error of 0.0016,
+and the step reads f0 378.5 kHz. The 157 ns of excess lag is the arrays'
+junction capacitance at their currents, 5 % needs it halved, and three
+design changes did not close the row. The largest, an ideal regulated
+output cascode run on a copy, took 12.6 ns of the lag and read -8.58 % at
+tt. The run of the figure below read R_path 2996.8 Ohm, a time to peak of
+1675 ns and an overshoot of 8.6 %.
 
 .. figure:: virbiq_step.png
 
    Test-mode step at tt, code 12, extracted core, from
    ``signoff sim signoff/virbiq.toml testmode --corner tt`` on revision
-   f825fd2, read by the measurement of the testmode bench.
+   adc0d0f (``make plots``), read by the measurement of the testmode bench.
 
 The test logic, virbiq_testctl, is synthesised onto sg13g2_stdcell (12
 cells, 353.8 um2) and simulated in every bench as its kit-cell netlist at
-vddd. Its own checks in the CI of revision 6d81df8 are given in the
+vddd. Its own checks in the CI of revision a8ba363 are given in the
 following table. The testbench and the reset test run in Icarus on the RTL
 and on the gate netlist, against a reference model of the divider, the
 asynchronous reset from test_en low or pd high and the two-stage
@@ -442,7 +460,7 @@ state capacitors. Code 0 removes the tuning current, so the output is not
 specified until a valid code returns. The supply current in power-down is
 not measured by any bench.
 
-The figures of the CI of revision 6d81df8 are given in the following
+The figures of the CI of revision a8ba363 are given in the following
 table.
 
 .. list-table::
@@ -477,7 +495,7 @@ table.
 The drawn core is INT1 and INT2 with their cap_cmim capacitors and junction
 arrays, drawn by a klayout.db script with common-centroid HBT arrays. Magic
 extracts capacitance only. The figures of the core's own configuration in
-the CI of revision 6d81df8 are given in the following table.
+the CI of revision a8ba363 are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -498,8 +516,12 @@ against the PDK's recommended limit of 4,000 a chip (rule npn13G2.bR), and
 the whole filter holds about 6,500. The offset rows need 288 units on each
 DC-path junction, and the noise and peaking rows need the replica of x at
 288 units a half, so the count can only fall with fewer DC-path junctions.
-The core's own f-3dB row at code 12 waits for a bench of INT1 and INT2
-alone.
+The core's own row reads f-3dB at code 12 from the bench core_ac, which
+holds INT1 and INT2 alone, extracted, with PTAT sources and kit devices at
+the blocks' densities standing in for the input cell, the DAC, the bias
+block, QFB and OUT at their ports. In the same CI it read 427.7 kHz at
+slow_cold, 468.3 kHz at tt and 517.1 kHz at fast_hot, within 0.4 % of the
+whole filter at each corner (384 to 576 kHz).
 
 .. figure:: virbiq_core.png
 

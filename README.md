@@ -51,8 +51,8 @@ and `flow/` its script through the PDK's OpenROAD flow. The datasheet is
 ## 2 Results
 
 The following table gives the figures of the run `bash .ci/run` in a fresh
-clone of revision 6d81df8 with an empty HOME (started at 19:07 UTC on 8
-cores, 36 minutes in all, exit 0, 187 tests passed). Each figure is the worst over the
+clone of revision a8ba363 with an empty HOME (started at 00:08 UTC on 8
+cores, 37 minutes in all, exit 0, 209 tests passed). Each figure is the worst over the
 corners that its row names. Every bench simulates the whole filter with
 INT1 and INT2 extracted from their drawn layout (capacitance only) and
 every other block as schematic, with junction areas and estimated wire
@@ -71,14 +71,15 @@ ended in SIGNOFF OPEN: every item that failed is listed in
 | f-3dB at code 12 (f3db_c12) | 384 to 576 kHz | 426.9 kHz (469.1 at tt, 518.9 at fast_hot) | slow_cold | extracted core | met |
 | f-3dB code 31 over code 4 (tuning_ratio) | at least 6.5 | 7.26 | fast_hot | extracted core | met |
 | DC gain, codes 4, 12, 31 (gain_dc) | -1 to 1 dB | -0.80 dB | slow_cold, code 4 | extracted core | met |
+| DC gain at code 1 (gain_dc_code1, the project's own row) | -1 to 1 dB | -2.91 dB (-2.42 at tt, -1.88 at fast_hot) | slow_cold | extracted core | missed, pending |
 | Passband peaking, codes 4, 12, 31 (peaking) | at most 1 dB | 0.37 dB | fast_hot, code 31 | extracted core | met |
 | Input-referred noise, code 12 (noise) | at most 10 nA | 9.16 nA | fast_hot | extracted core | met |
 | Offset, 3 sigma of 30 samples (offset) | -500 to 500 nA | 432.1 nA | tt | extracted core | met |
 | Offset at code 1 (offset_code1) | -500 to 500 nA | 361.7 nA | tt | extracted core | met |
 | Supply current, code 31, 3.3 V (supply) | at most 250 uA | 204.5 uA | tt | extracted core | met |
 | THD, 8 uA peak, 20 kHz (thd, stretch) | at most -50 dBc | -59.7 dBc | tt | extracted core | met |
-| Step gain less AC DC gain (step_gain) | -0.5 to 0.5 dB | -0.27 dB | slow_cold | extracted core | met |
-| Step f0 less AC-fitted f0 (step_f0) | -5 to 5 % | +11.26 % | fast_hot | extracted core | missed, pending |
+| Step gain less AC DC gain (step_gain) | -0.5 to 0.5 dB | -0.26 dB | slow_cold | extracted core | met |
+| Step f0 less AC-fitted f0 (step_f0) | -5 to 5 % | -9.99 % (-9.57 % at tt, -9.32 % at slow_cold) | fast_hot | extracted core | missed, pending, three attempts |
 | Ringing 10 to 20 us after a step, code 31 (stability) | at most 40 nA | 0.017 nA | slow_cold | extracted core | met |
 | pd release to 2 %, code 4 (startup) | at most 100 us | 25.1 us | slow_cold | extracted core | met |
 | R_path read with the bypass closed, ratio (cal_bypass_closed) | at most 0.8 | 0.54 | fast_hot | extracted core | met |
@@ -91,6 +92,19 @@ ended in SIGNOFF OPEN: every item that failed is listed in
 | Routing violations of the test logic (flow_route) | at most 0 | 0 | slow and fast | routed test logic, OpenROAD | met |
 | Worst setup slack, 5 % derate (flow_setup) | at least 0 ns | 39.32 ns | slow | routed test logic, OpenROAD | met |
 | Worst hold slack, 5 % derate (flow_hold) | at least 0 ns | 0.167 ns | fast | routed test logic, OpenROAD | met |
+
+The testmode bench reads the step's edge from the raw time points of its
+run, with 6 us of settling before the sq edge and an 8 us window after
+it. step_f0 compares the step's f0 with an AC fit of a biquad, one real
+pole and a delay (measure.lagfit), which at tt reads f0 418.5 kHz, Q 0.83,
+82.3 ns and 74.8 ns with an rms log error of 0.0016, against a step f0 of
+378.5 kHz. That -9.6 % is the row's true figure (failure log, notes 56 to
+58). The 157 ns of excess lag is the arrays' junction capacitance at their
+currents; three design changes did not close the row, the last an ideal
+regulated output cascode that took 12.6 ns and read -8.58 % at tt (note
+59). The DC gain at code 1 misses the project's row gain_dc_code1 because
+the readouts draw about 30 nA of base current from each x whatever the
+code; a first base-current return into x was not taken (note 60).
 
 The model takes its state time constants, losses and the two delays
 inside the loop from a block bench of the loop's admittances with the
@@ -116,31 +130,38 @@ the same run its LVS matched on both cells (0.267 and 0.187 mm2), the
 planted layout fault was caught, and DRC found one item, the kit's
 recommended limit of 4,000 npn13G2 emitters a chip (npn13G2.bR), which the
 integrators exceed with 4,864 and which is listed in `signoff/pending`
-(review log, finding D1). Its row f3db_c12 now reads the bench core_ac of
-INT1 and INT2 alone, which is not built yet and is listed in
-`signoff/pending`. That configuration ended SIGNOFF OPEN.
+(review log, finding D1). Its row f3db_c12 reads the bench core_ac, in
+which INT1 and INT2 alone (extracted, capacitance only) are driven at
+their ports by stand-ins for the input cell, the DAC, the bias block, QFB
+and OUT. It read 427.7 kHz at slow_cold, 468.3 kHz at tt and 517.1 kHz at
+fast_hot, within 0.4 % of the whole filter's ac bench at each corner. The
+core's configuration extracts the integrators itself, so its HBTs keep
+the kit's self-heating network, and each core_ac run passes a NaN warning
+of the temperature limiting before gmin stepping finds its operating
+point. That configuration ended SIGNOFF OPEN.
 
-CI took 36 minutes on 8 cores, against the 30 minutes aimed at, which is
+CI took 37 minutes on 8 cores, against the 30 minutes aimed at, which is
 listed in `signoff/pending` (bench_cpu). The following table gives the
 split of that run, read from the time stamps of its run folders.
 
 | Part | Wall time | Notes |
 |---|---|---|
-| Build, tests and `make pex` | 342 s | the extraction and match of INT1 take nearly all of it |
-| Match of the given extracted netlists | 286 s | signoff, before the first bench run |
-| Bench runs | 1,104 s | 7.7 runs at a time on average |
-| Planted faults | 412 s | each fault matches the extracted netlists again (about 260 s) |
+| Build, tests and `make pex` | 347 s | the extraction and match of INT1 take nearly all of it |
+| Match of the given extracted netlists | 304 s | signoff, before the first bench run |
+| Bench runs | 1,158 s | 7.8 runs at a time on average |
+| Planted faults | 438 s | each fault matches the extracted netlists again (about 300 s) |
 
-The core's configuration (extraction and LVS 326 s, DRC 27 s, its fault
-327 s) ran beside the whole filter's and ended after 673 s. The bench
-runs took about 8,460 s in all, read as the wall time of each run: vce
-1,816 s (6 runs, at most 410 s), testmode 1,584 s (at most 545 s),
-offset 1,278 s (60 runs, at most 27 s), startup 987 s (at most 355 s),
-recovery 596 s, model 570 s (9 runs, each with two ngspice runs side by
-side), tran 381 s, ac 305 s, ratio 249 s, step 203 s, calwrong 184 s,
-noise 145 s, supply 83 s, flow 74 s, and sense and the logic bench 1 s
-each. No run took over 10 minutes. The testmode run spends most of its
-time after the clock edges of the test logic (failure log, note 54).
+The core's configuration (extraction and LVS 334 s, DRC 25 s, three
+core_ac runs of 14 to 21 s, its fault 344 s) ran beside the whole filter's and ended after
+721 s. The bench runs took about 9,060 s in all, read as the wall time of
+each run: vce 1,989 s (6 runs, at most 453 s), testmode 1,678 s (at most
+569 s), offset 1,282 s (60 runs, at most 27 s), startup 1,071 s (at most
+376 s), model 597 s (9 runs, each with two ngspice runs side by side),
+recovery 594 s, ac 428 s (12 runs), tran 409 s, ratio 273 s, step 246 s,
+calwrong 193 s, noise 139 s, supply 91 s, flow 66 s, and sense and the
+logic bench 1 s each. No run took over 10 minutes. The testmode run
+spends most of its time after the clock edges of the test logic (failure
+log, note 54).
 
 ## 3 Tools
 

@@ -10,7 +10,7 @@ CELLS    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.
 NETLIST  := $(BUILD)/logic/virbiq_testctl.spice
 GATES    := $(BUILD)/logic/virbiq_testctl.v
 
-.PHONY: all logic logic-bench flow layout pex core-png test ac vce crossings sens model-sweep clean
+.PHONY: all logic logic-bench flow layout pex core-png test ac vce offset100 crossings sens model-sweep clean
 
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -93,6 +93,11 @@ ac: logic layout pex
 # VCE of every npn13G2 at every corner, the vce_max row alone
 vce: logic layout pex
 	signoff sim signoff/virbiq.toml vce
+
+# Both offset rows at tt with 100 mismatch samples each, outside CI, against
+# the 30 of the sign-off
+offset100: logic layout pex
+	signoff sim signoff/virbiq.toml offset --corner tt --samples 100 --out $(BUILD)/offset100
 
 # Corner crossings outside CI: the shortest benches at the corners that the
 # ranges allow beyond the three of the sign-off, recorded in the review log

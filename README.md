@@ -117,6 +117,12 @@ sweep of every code at every corner, `make model-sweep`, is recorded in
 circuit are those of 6d81df8. At code 1 it reads f-3dB 0.3 % above the
 transistors and DC gain 0.5 to 0.6 dB below them.
 
+The offset rows were also run once outside CI with 100 mismatch samples
+each at tt (`make offset100` on revision 73600fd, 200 runs, about 4,200 s
+of runs and 16 minutes on 8 cores). They read 402.8 nA at 3 sigma at
+code 12 and 350.7 nA at code 1, against 432.1 nA and 361.7 nA from the 30
+samples of CI.
+
 Three planted faults were caught in that run. The output-array fault moved
 gain_dc to -1.13 dB to -1.82 dB over the nine runs. The QFB mirror fault
 (I_LQ about 15 % low, which raises k, a parameter that the model takes from
@@ -196,6 +202,11 @@ crossings outside CI, and the vce_max row alone:
     make sens
     make crossings
     make vce
+
+Run both offset rows at tt with 100 mismatch samples each (about 16
+minutes on 8 cores):
+
+    make offset100
 
 Write the settled node voltages from which the transient benches start
 Newton (tt and slow_cold, codes 1, 4, 12 and 31) into

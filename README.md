@@ -123,7 +123,7 @@ of runs and 16 minutes on 8 cores). They read 402.8 nA at 3 sigma at
 code 12 and 350.7 nA at code 1, against 432.1 nA and 361.7 nA from the 30
 samples of CI.
 
-Three planted faults were caught in that run. The output-array fault moved
+Three planted faults were caught in the CI of a8ba363. The output-array fault moved
 gain_dc to -1.13 dB to -1.82 dB over the nine runs. The QFB mirror fault
 (I_LQ about 15 % low, which raises k, a parameter that the model takes from
 its tuning bench) moved f3db_c12 to 345.2 kHz at slow_cold. The logic

@@ -397,8 +397,8 @@ pole of 82.3 ns and a delay of 74.8 ns with an rms log error of 0.0016,
 and the step reads f0 378.5 kHz. The 157 ns of excess lag is the arrays'
 junction capacitance at their currents, 5 % needs it halved, and three
 design changes did not close the row. The largest, an ideal regulated
-output cascode run on a copy, took 12.6 ns of the lag and read -8.58 % at
-tt. The run of the figure below read R_path 2996.8 Ohm, a time to peak of
+output cascode run on a copy of the extracted-core testmode run of
+revision f5a989e, took 12.6 ns of the lag and read -8.58 % at tt. The run of the figure below read R_path 2996.8 Ohm, a time to peak of
 1675 ns and an overshoot of 8.6 %.
 
 .. figure:: virbiq_step.png

@@ -101,8 +101,8 @@ pole and a delay (measure.lagfit), which at tt reads f0 418.5 kHz, Q 0.83,
 378.5 kHz. That -9.6 % is the row's true figure (failure log, notes 56 to
 58). The 157 ns of excess lag is the arrays' junction capacitance at their
 currents; three design changes did not close the row, the last an ideal
-regulated output cascode that took 12.6 ns and read -8.58 % at tt (note
-59). The DC gain at code 1 misses the project's row gain_dc_code1 because
+regulated output cascode that took 12.6 ns and read -8.58 % at tt on a
+copy of the extracted-core testmode run of revision f5a989e (note 59). The DC gain at code 1 misses the project's row gain_dc_code1 because
 the readouts draw about 30 nA of base current from each x whatever the
 code; a first base-current return into x was not taken (note 60).
 
@@ -118,7 +118,7 @@ circuit are those of 6d81df8. At code 1 it reads f-3dB 0.3 % above the
 transistors and DC gain 0.5 to 0.6 dB below them.
 
 The offset rows were also run once outside CI with 100 mismatch samples
-each at tt (`make offset100` on revision 73600fd, 200 runs, about 4,200 s
+each at tt on the extracted core (`make offset100` on revision 73600fd, 200 runs, about 4,200 s
 of runs and 16 minutes on 8 cores). They read 402.8 nA at 3 sigma at
 code 12 and 350.7 nA at code 1, against 432.1 nA and 361.7 nA from the 30
 samples of CI.
@@ -165,7 +165,10 @@ each run: vce 1,989 s (6 runs, at most 453 s), testmode 1,678 s (at most
 376 s), model 597 s (9 runs, each with two ngspice runs side by side),
 recovery 594 s, ac 428 s (12 runs), tran 409 s, ratio 273 s, step 246 s,
 calwrong 193 s, noise 139 s, supply 91 s, flow 66 s, and sense and the
-logic bench 1 s each. No run took over 10 minutes. The testmode run
+logic bench 1 s each. No run took over 10 minutes there, but in the
+clean-clone CI of 1342994, with the same decks, the three testmode runs
+took 613 to 660 s each while eight runs shared the cores, against 450 to
+523 s alone (listed in `signoff/pending`, bench_cpu). The testmode run
 spends most of its time after the clock edges of the test logic (failure
 log, note 54).
 

@@ -4,6 +4,7 @@
 
 PDK_ROOT ?= /opt/pdk
 BUILD    ?= build
+PYTHON   ?= python3
 
 LIBERTY  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CELLS    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -50,8 +51,12 @@ PEX      := $(BUILD)/pex/virbiq_int1.spice $(BUILD)/pex/virbiq_int2.spice
 
 pex: $(PEX)
 
+# signoff matches one cell at a time, so each integrator gets its own process.
 $(PEX) &: $(CORE) layout/pex_selft.py spice/virbiq_int1.spice spice/virbiq_int2.spice
-	signoff extract -j 2 --out $(BUILD)/pex/log --to $(BUILD)/pex/magic signoff/virbiq_core.toml virbiq_int1 virbiq_int2
+	pids=""; for cell in virbiq_int1 virbiq_int2; do \
+		signoff extract --out $(BUILD)/pex/log/$$cell --to $(BUILD)/pex/magic signoff/virbiq_core.toml $$cell & \
+		pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; exit $$status
 	for cell in virbiq_int1 virbiq_int2; do \
 		python3 layout/pex_selft.py $(BUILD)/pex/magic/$$cell.spice $(BUILD)/pex/$$cell.spice || exit 1; \
 	done
@@ -61,12 +66,12 @@ core-png: doc/virbiq_core.png
 doc/virbiq_core.png: layout/core_png.py $(CORE)
 	$(KLAYOUT) -rd int1=$(BUILD)/layout/virbiq_int1.gds -rd int2=$(BUILD)/layout/virbiq_int2.gds -rd png=$@ -r layout/core_png.py
 
-# Project tests, then every configuration signed off whole. The
-# configurations run side by side, so the core's extraction and LVS overlap
-# the long tail of the whole filter's benches; the whole filter's starts once
-# `make pex` has written the netlists that it simulates.
+# Every configuration signed off whole, with the project tests run while
+# the integrators are extracted. The configurations run side by side, so the
+# core's extraction and LVS overlap the long tail of the whole filter's
+# benches; the whole filter's starts once `make pex` has written the netlists
+# that it simulates.
 test: logic layout
-	python3 -m pytest -q tests
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	@mkdir -p $(BUILD)
@@ -79,16 +84,19 @@ test: logic layout
 			signoff run $$config > $(BUILD)/$$name.signoff.log 2>&1 & \
 		fi; pids="$$pids $$!"; \
 	done; \
-	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	status=0; python3 -m pytest -q tests || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
 		echo "signoff run $$config"; cat $(BUILD)/$$name.signoff.log; \
 	done; \
 	exit $$status
 
-# Main job: the whole filter's response at the typical corner
+# Main job: the whole filter's response at the typical corner, its codes
+# side by side, and the plot of it beside the figures
 ac: logic layout pex
-	signoff sim signoff/virbiq.toml ac --corner tt
+	signoff sim signoff/virbiq.toml ac --corner tt --out $(BUILD)/ac; \
+	status=$$?; $(PYTHON) -m plots.ac $(BUILD)/ac/spec/ac $(BUILD)/ac/virbiq_ac.png || exit 1; exit $$status
 
 # VCE of every npn13G2 at every corner, the vce_max row alone
 vce: logic layout pex
@@ -148,7 +156,6 @@ nodeset: logic layout pex
 
 .PHONY: plots
 
-PYTHON    ?= python3
 MODEL_CSV ?= $(SWEEP)/sweep.csv
 
 # Runs ac and noise (about 6 minutes each) and testmode (about 13 minutes),

@@ -16,7 +16,8 @@ virbiq testmode: step gain and f0 read by the tester against the AC fit
 * gives five clocks of 1 MHz from 2 us: two release the synchroniser, the
 * third turns I_T on into inn, and the fourth and fifth count. The sixth
 * clock, at 10 us, sets sq, which steps I_T into inp. The clock then stays
-* low, and the run ends 8.2 us after that edge.
+* high, so that no falling edge lands in the reading, and the run ends
+* 8.2 us after that edge.
 *
 * The sixth clock waits 6 us after the inn step and the reading takes 8 us
 * after the sq edge, so that the ringing at Q 0.85 has died to well under
@@ -27,7 +28,7 @@ vent   ent   0     dc 0 pwl(0 0 10n 1)
 bpd    pds   0     v = {vddd}*v(enc)
 bte    tes   0     v = {vddd}*min(v(enc) + v(ent), 1)
 vclk   clks  clk6  dc 0 pulse(0 {vddd} 2u  5n 5n 495n 1u 5)
-vclk6  clk6  0     dc 0 pulse(0 {vddd} 10u 5n 5n 495n 1u 1)
+vclk6  clk6  0     dc 0 pwl(0 0 10u 0 10.005u {vddd})
 
 * calibration current, swept by the DC points
 ical   tn    tp    dc 0

@@ -22,7 +22,7 @@ def save(figure, path):
     plt.close(figure)
 
 
-def ac_response(responses, path):
+def ac_response(responses, path, corner="tt"):
     figure, axes = plt.subplots(figsize=SIZE)
     for code, response in sorted(responses.items()):
         axes.semilogx(response["freq"], response["db"],
@@ -31,7 +31,9 @@ def ac_response(responses, path):
     axes.set_xlim(1e3, 20e6)
     axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel("Differential output over input (dB)")
-    axes.set_title(f"AC response, tt, codes 1, 4, 12 and 31, {SOURCE}", fontsize=10)
+    codes = [str(code) for code in sorted(responses)]
+    listed = ", ".join(codes[:-1]) + " and " + codes[-1] if len(codes) > 1 else codes[0]
+    axes.set_title(f"AC response, {corner}, code{'s' * (len(codes) > 1)} {listed}, {SOURCE}", fontsize=10)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=8, loc="lower left")
     save(figure, path)

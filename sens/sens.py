@@ -14,7 +14,8 @@ ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 MODELS = f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/models"
 CELLS = ["virbiq_q32", "virbiq_log", "virbiq_int1", "virbiq_int2", "virbiq_qfb",
-         "virbiq_out", "virbiq_dac", "virbiq_bias", "virbiq_ctrl"]
+         "virbiq_out", "virbiq_dacsw", "virbiq_dac", "virbiq_bias", "virbiq_levelshift",
+         "virbiq_ctrl"]
 CODES = [1, 12]
 
 HEADER = f"""virbiq sens: differential output at the operating point
@@ -65,11 +66,11 @@ JUNCTIONS = [
 
 # Copies of I in the DAC: (label, instance pattern).
 COPIES = [
-    ("copy lsup",  r"XUlsup\d"),
-    ("copy lsyp",  r"XUlsyp\d"),
-    ("copy lsxp",  r"XUlsxp\d"),
-    ("copy qfbs",  r"XUqfbs\d"),
-    ("copy irep",  r"XUirep\d"),
+    ("copy lsup",  r"XClsup"),
+    ("copy lsyp",  r"XClsyp"),
+    ("copy lsxp",  r"XClsxp"),
+    ("copy qfbs",  r"XCqfbs"),
+    ("copy irep",  r"XCirep"),
     ("sink snup",  r"XSNUP"),
     ("sink snyp",  r"XSNYP"),
     ("sink snxp",  r"XSNXP"),

@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure import acfit  # noqa: E402
 from plots import PlotError, data, runs  # noqa: E402
+from plots import ac as ac_plot  # noqa: E402
 from test_measure import F0, GAIN, Q_BW, RPATH, lowpass_ac, step_run, write, write_ac  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "virbiq.limits.toml"
@@ -85,6 +86,51 @@ def test_ac_response_butterworth(tmp_path):
 def test_ac_response_garbled_fails():
     with pytest.raises(PlotError):
         data.ac_response(CASES / "garbled.dat")
+
+
+def write_ac_runs(folder, codes, corner="tt"):
+    for code in codes:
+        run = folder / f"{corner}_code_{float(code)}"
+        run.mkdir(parents=True)
+        freq, h = lowpass_ac(f0=F0 * code / 12, points=40)
+        write_ac(run / "ac.dat", freq, h)
+    return folder
+
+
+def test_ac_runs_by_code(tmp_path):
+    corner, by_code = ac_plot.responses(write_ac_runs(tmp_path / "ac", (4, 31, 12)))
+    assert corner == "tt"
+    assert sorted(by_code) == [4, 12, 31]
+    assert by_code[4]["f3db_khz"] == pytest.approx(F0 / 3e3, rel=5e-3)
+    assert by_code[31]["f3db_khz"] == pytest.approx(F0 * 31 / 12e3, rel=5e-3)
+
+
+def test_ac_plot_written(tmp_path):
+    folder = write_ac_runs(tmp_path / "ac", (4, 12))
+    assert ac_plot.main([str(folder), str(tmp_path / "ac.png")]) == 0
+    assert (tmp_path / "ac.png").stat().st_size > 1000
+
+
+def test_ac_runs_missing_or_garbled_fail(tmp_path):
+    with pytest.raises(PlotError, match="no such folder"):
+        ac_plot.responses(tmp_path / "none")
+    (tmp_path / "empty").mkdir()
+    with pytest.raises(PlotError, match="no run folder"):
+        ac_plot.responses(tmp_path / "empty")
+    garbled = tmp_path / "garbled" / "tt_code_12.0"
+    garbled.mkdir(parents=True)
+    (garbled / "ac.dat").write_text((CASES / "garbled.dat").read_text())
+    with pytest.raises(PlotError):
+        ac_plot.responses(tmp_path / "garbled")
+    assert ac_plot.main([str(tmp_path / "garbled"), str(tmp_path / "g.png")]) == 1
+    assert not (tmp_path / "g.png").exists()
+
+
+def test_ac_runs_of_two_corners_fail(tmp_path):
+    write_ac_runs(tmp_path / "ac", (12,))
+    write_ac_runs(tmp_path / "ac", (4,), corner="slow_cold")
+    with pytest.raises(PlotError, match="several corners"):
+        ac_plot.responses(tmp_path / "ac")
 
 
 def test_noise_white_band(tmp_path):

@@ -37,6 +37,7 @@ SystemVerilog in `logic/`, synthesised onto sg13g2_stdcell by `make logic`.
 | virbiq_dac | binary current-steering DAC, each copy of I its own switched array of PMOS units |
 | virbiq_bias | reference mirrors, X and I_T, cascode gates, precharge at the arrays' density, power-on hold |
 | virbiq_ctrl | level shifters from vddd to vdd, hold = pd or code 0 or not ready |
+| virbiq_dacsw | one switched copy of I (binary PMOS units, switches and dumps), instanced per copy |
 | virbiq_levelshift | one level shifter, instanced per signal |
 | virbiq_q32 | unit array of 32 written-out npn13G2 |
 | virbiq_testctl | test logic, clk_test / 8 and test current enable |

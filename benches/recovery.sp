@@ -4,6 +4,12 @@ virbiq recovery: code 0 to code 12, both outputs within 2 % of final
 .include harness.inc
 .include settled.inc
 
+* The clock is static, so the inner nodes of the kit's flip-flops, which need
+* the configuration's charge tolerance at a clock edge, stay still. The code
+* and pd edges pass at 1e-15 with the same figure in about two thirds of the
+* time points.
+.options chgtol=1e-15
+
 * Code 12 at the start, code 0 from 1 us, code 12 again at 21 us. The run
 * starts at a valid code because the operating point converges there.
 vdd    vdd   0     {vdd}

@@ -5,6 +5,12 @@ virbiq startup: power-down release to both outputs within 2 %
 .include pins.inc
 .include settled.inc
 
+* The clock is static, so the inner nodes of the kit's flip-flops, which need
+* the configuration's charge tolerance at a clock edge, stay still. The code
+* and pd edges pass at 1e-15 with the same figure in about two thirds of the
+* time points.
+.options chgtol=1e-15
+
 * pd high from 1 us, released at 20 us, clock static, inputs idle. The run
 * starts powered, since the operating point of a powered-down circuit has
 * floating nodes and does not converge.

@@ -3,6 +3,12 @@ virbiq vce: worst VCE of every npn13G2 through power-up, code 0 and pd
 .param vdd=3.3 vddd=1.2
 .include harness.inc
 
+* The clock is static, so the inner nodes of the kit's flip-flops, which need
+* the configuration's charge tolerance at a clock edge, stay still. The code
+* and pd edges pass at 1e-15 with the same figure in about two thirds of the
+* time points.
+.options chgtol=1e-15
+
 * Two runs of 70 us. Part 1 starts from a dead supply: supplies and code
 * pins ramp together in 10 us with pd low and code 31, the code steps to 0
 * at 20 us and to 1 at 30 us. Part 2 is powered from the operating point

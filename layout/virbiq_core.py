@@ -82,18 +82,20 @@ class Core:
     # Junction arrays
     # -------------------------------------------------------------------------
 
-    def array(self, x0, y0, rows, half_columns):
+    def array(self, x0, y0, rows, left_columns, right_columns=None):
         """rows: (collector, base, emitter) per row, bottom up. The rows meet
-        vertical Metal3 buses in a channel down the middle."""
+        vertical Metal3 buses in a channel between the left and right columns."""
+        if right_columns is None:
+            right_columns = left_columns
         nets = []
         for row in rows:
             for net in row:
                 if net not in nets:
                     nets.append(net)
         channel = len(nets) * BUS_PITCH + 2.0
-        left = [x0 + column * PITCH_X for column in range(half_columns)]
+        left = [x0 + column * PITCH_X for column in range(left_columns)]
         right_start = left[-1] + 3.35 + channel + 3.35
-        right = [right_start + column * PITCH_X for column in range(half_columns)]
+        right = [right_start + column * PITCH_X for column in range(right_columns)]
         columns = left + right
         channel_left = left[-1] + 3.35
         bus_x = {net: channel_left + 1.0 + BUS_PITCH * (k + 0.5) for k, net in enumerate(nets)}
@@ -264,6 +266,14 @@ def centroid(pairs, count):
     return rows
 
 
+# A junction of 232 units is eight rows of 29, 15 left of the bus channel and
+# 14 right of it. Every row has the same columns, so the odd split leaves the
+# p and n halves on one centroid.
+ROWS_232      = 8
+LEFT_232      = 15
+RIGHT_232     = 14
+
+
 def int1(layout):
     core = Core(layout, "virbiq_int1")
     arrays = [
@@ -276,7 +286,7 @@ def int1(layout):
     ]
     x = 0.0
     for pair in arrays:
-        x = core.array(x + 3.35, 3.33, centroid(pair, 12), 12) + BLOCK_GAP
+        x = core.array(x + 3.35, 3.33, centroid(pair, ROWS_232), LEFT_232, RIGHT_232) + BLOCK_GAP
     for k, (drain, source) in enumerate((("vdd", "csp"), ("vdd", "csn"), ("vdd", "cfp"), ("vdd", "cfn"))):
         core.nmos(x + 4.0 + k * 8.0, 10.0, drain, "vct", source)
     x += 40.0
@@ -287,17 +297,17 @@ def int1(layout):
 
 def int2(layout):
     core = Core(layout, "virbiq_int2")
-    # The readout and the replica diode carry all of x (288 units a half),
+    # The readout and the replica diode carry all of x (232 units a half),
     # the level shift and the source I (64 units a half).
     arrays = [
-        ((("crp", "xp", "vss"), ("crn", "xn", "vss")), 12, 12),
-        ((("xrp", "xrp", "vss"), ("xrn", "xrn", "vss")), 12, 12),
-        ((("gxp", "gxp", "xrp"), ("gxn", "gxn", "xrn")), 4, 8),
-        ((("csp", "gxp", "yp"), ("csn", "gxn", "yn")), 4, 8),
+        ((("crp", "xp", "vss"), ("crn", "xn", "vss")), ROWS_232, LEFT_232, RIGHT_232),
+        ((("xrp", "xrp", "vss"), ("xrn", "xrn", "vss")), ROWS_232, LEFT_232, RIGHT_232),
+        ((("gxp", "gxp", "xrp"), ("gxn", "gxn", "xrn")), 4, 8, 8),
+        ((("csp", "gxp", "yp"), ("csn", "gxn", "yn")), 4, 8, 8),
     ]
     x = 0.0
-    for pair, rows, half_columns in arrays:
-        x = core.array(x + 3.35, 3.33, centroid(pair, rows), half_columns) + BLOCK_GAP
+    for pair, rows, left, right in arrays:
+        x = core.array(x + 3.35, 3.33, centroid(pair, rows), left, right) + BLOCK_GAP
     for k, (drain, gate, source) in enumerate((("fcp", "vco", "crp"), ("fcn", "vco", "crn"),
                                                ("vdd", "vct", "csp"), ("vdd", "vct", "csn"))):
         core.nmos(x + 4.0 + k * 8.0, 10.0, drain, gate, source)

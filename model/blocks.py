@@ -10,7 +10,9 @@ from model import spice
 from model.biquad import Parameters
 
 ROOT = Path(__file__).resolve().parent.parent
-UNITS_PER_ARRAY = 288
+# units of the arrays whose density each probe stands for: the core's
+# arrays carry I and k X, LOG and OUT carry X
+ARRAY_UNITS = {"tune": 232, "bias": 288, "state": 232}
 
 # bench load at each output, as in the whole filter's benches
 BENCH_INPUT_F = 2e-12
@@ -64,9 +66,9 @@ def start_units(folder, header, netlist, tuning, sizes):
     tune, bias, state = operating_currents(tuning)
     title, body = deck_body("units.sp")
     params = {
-        "density_tune":  tune / UNITS_PER_ARRAY,
-        "density_bias":  bias / UNITS_PER_ARRAY,
-        "density_state": state / UNITS_PER_ARRAY,
+        "density_tune":  tune / ARRAY_UNITS["tune"],
+        "density_bias":  bias / ARRAY_UNITS["bias"],
+        "density_state": state / ARRAY_UNITS["state"],
         "current_bias":  bias,
         "current_state": state,
     }

@@ -9,6 +9,9 @@ from model import ModelError
 
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
+# npn13G2 units in each junction cell
+JUNCTION_UNITS = {"npn13g2": 1, "virbiq_q8": 8, "virbiq_q32": 32}
+
 # Node pairs that move together, so their mutual capacitance holds no charge:
 # level-shift diodes against the node they lift, and the follower.
 FOLLOWING = {
@@ -121,9 +124,9 @@ def node_load(cells, cell, node):
             load.fixed_f += number(params["c"])
         elif model == "cap_cmim":
             load.mim[(params["w"].lower(), params["l"].lower())] += 1
-        elif model in ("npn13g2", "virbiq_q32"):
+        elif model in JUNCTION_UNITS:
             collector, base, emitter = nets[0], nets[1], nets[2]
-            units = 32 if model == "virbiq_q32" else 1
+            units = JUNCTION_UNITS[model]
             kind = terminal_kind(collector, base, emitter, node)
             if kind == "diode" and emitter != "vss" and follows(base, emitter):
                 kind = "diode_lifted"

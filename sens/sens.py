@@ -13,8 +13,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 MODELS = f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/models"
-CELLS = ["virbiq_q32", "virbiq_log", "virbiq_int1", "virbiq_int2", "virbiq_qfb",
-         "virbiq_out", "virbiq_dac", "virbiq_bias", "virbiq_ctrl"]
+CELLS = ["virbiq_q32", "virbiq_q8", "virbiq_log", "virbiq_int1", "virbiq_int2",
+         "virbiq_qfb", "virbiq_out", "virbiq_dac", "virbiq_bias", "virbiq_ctrl"]
 CODES = [1, 12]
 
 HEADER = f"""virbiq sens: differential output at the operating point

@@ -91,7 +91,7 @@ listed in the following table.
      - tuning bench: bias, DAC and QFB with their loads held at the node levels
    * - beta, V_A, n_F V_T
      - readout and output array beta, Early voltage, junction slope
-     - units bench: one npn13G2 at I/288, X/288 and kX/288
+     - units bench: one npn13G2 at I/232 and kX/232 (the core's arrays) and X/288 (LOG and OUT)
    * - C_be, C_bc, C_cs
      - junction capacitance of one unit at each density
      - units bench, 1 MHz AC drive of base and substrate

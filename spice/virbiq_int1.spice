@@ -66,7 +66,7 @@ xsnkp_8  xp    kp    vss   vss   virbiq_q8
 xmcfp    vdd   vct   cfp   vss   sg13_hv_nmos  w=2u l=1u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u   $ gated by the tuning replica, so it wakes with the DAC
 
 * p half, state capacitor
-xc1p     xp    vss   cap_cmim  w=69u l=69u          $ 7.14 pF unit; with 3.9 pF of arrays (INT2 readout too) and 1.2 pF of wiring 33.7 pF
+xc1p     xp    vss   cap_cmim  w=69u l=69u          $ 7.14 pF unit; with 3.4 pF of arrays (INT2 readout too) and 1.3 pF of wiring 33.3 pF
 xc2p     xp    vss   cap_cmim  w=69u l=69u
 xc3p     xp    vss   cap_cmim  w=69u l=69u
 xc4p     xp    vss   cap_cmim  w=69u l=69u
@@ -126,7 +126,7 @@ xsnkn_8  xn    kn    vss   vss   virbiq_q8
 xmcfn    vdd   vct   cfn   vss   sg13_hv_nmos  w=2u l=1u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u   $ gated by the tuning replica, so it wakes with the DAC
 
 * n half, state capacitor
-xc1n     xn    vss   cap_cmim  w=69u l=69u          $ 7.14 pF unit; with 3.9 pF of arrays (INT2 readout too) and 1.2 pF of wiring 33.7 pF
+xc1n     xn    vss   cap_cmim  w=69u l=69u          $ 7.14 pF unit; with 3.4 pF of arrays (INT2 readout too) and 1.3 pF of wiring 33.3 pF
 xc2n     xn    vss   cap_cmim  w=69u l=69u
 xc3n     xn    vss   cap_cmim  w=69u l=69u
 xc4n     xn    vss   cap_cmim  w=69u l=69u

@@ -35,6 +35,7 @@ set num_threads=1
 
 * collector and emitter nodes of every npn13G2 array and single device
 save v(xdut.xbias.co1) v(xdut.xbias.ct2) v(xdut.xbias.ct1) v(xdut.xbias.vpre) v(xdut.xbias.det)
+save v(xdut.xbias.xqk)
 save v(inp) v(inn) v(xdut.gup) v(xdut.gun) v(xdut.xint1.csp) v(xdut.xint1.csn)
 save v(xdut.xp) v(xdut.xn) v(xdut.gyp) v(xdut.gyn) v(xdut.yp) v(xdut.yn)
 save v(xdut.xint1.cfp) v(xdut.xint1.cfn) v(xdut.xint1.kp) v(xdut.xint1.kn)
@@ -54,6 +55,7 @@ let vce_qt2   = v(xdut.xbias.ct2) - v(xdut.xbias.ct1)
 let vce_qt1   = v(xdut.xbias.ct1)
 let vce_pre   = v(xdut.xbias.vpre)
 let vce_det   = v(xdut.xbias.det)
+let vce_qx    = v(xdut.xbias.xqk)
 let vce_logp  = v(inp)
 let vce_logn  = v(inn)
 let vce_lsup  = v(xdut.gup) - v(inp)
@@ -85,7 +87,7 @@ let vce_outp  = v(xdut.xout.cop)
 let vce_outn  = v(xdut.xout.con)
 
 * every collector and emitter pair
-set pairs = ( vce_qco vce_qt2 vce_qt1 vce_pre vce_det vce_logp vce_logn vce_lsup vce_lsun vce_src1p vce_src1n vce_lsyp vce_lsyn vce_folp vce_foln vce_rdxp vce_rdxn vce_snkp vce_snkn vce_rdrp vce_rdrn vce_repp vce_repn vce_lsxp vce_lsxn vce_src2p vce_src2n vce_eq vce_tun vce_lq vce_dmp vce_dmn vce_outp vce_outn )
+set pairs = ( vce_qco vce_qt2 vce_qt1 vce_pre vce_det vce_qx vce_logp vce_logn vce_lsup vce_lsun vce_src1p vce_src1n vce_lsyp vce_lsyn vce_folp vce_foln vce_rdxp vce_rdxn vce_snkp vce_snkn vce_rdrp vce_rdrn vce_repp vce_repn vce_lsxp vce_lsxn vce_src2p vce_src2n vce_eq vce_tun vce_lq vce_dmp vce_dmn vce_outp vce_outn )
 
 * worst of all pairs over the run
 let vce_max_v = 0

@@ -28,12 +28,12 @@ XPMA xpm_m pg  vdd   vdd sg13_hv_pmos w=10u l=10u ng=5 as=2.2p ad=2.2p ps=14.2u 
 XPMB pg    pg  xpm_m vdd sg13_hv_pmos w=10u l=10u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u
 XPMC vcp   vcp pg    vdd sg13_hv_pmos w=10u l=1u  ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u  ; cascode density
 
-* X sources
-XPXPA xpxp_m pg  vdd    vdd sg13_hv_pmos w=24u l=10u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u  ; 480 um2 per half for matching
-XPXPB xp_c   pg  xpxp_m vdd sg13_hv_pmos w=24u l=10u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
+* X sources, 1:1 copies of the X master
+XPXPA xpxp_m pgx vdd    vdd sg13_hv_pmos w=24u l=10u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u  ; 480 um2 per half for matching
+XPXPB xp_c   pgx xpxp_m vdd sg13_hv_pmos w=24u l=10u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
 XCXP  inp    vcp xp_c   vdd sg13_hv_pmos w=24u l=1u  ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u  ; W/L 24 per 6 uA, low Vdsat
-XPXNA xpxn_m pg  vdd    vdd sg13_hv_pmos w=24u l=10u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
-XPXNB xn_c   pg  xpxn_m vdd sg13_hv_pmos w=24u l=10u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
+XPXNA xpxn_m pgx vdd    vdd sg13_hv_pmos w=24u l=10u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
+XPXNB xn_c   pgx xpxn_m vdd sg13_hv_pmos w=24u l=10u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
 XCXN  inn    vcp xn_c   vdd sg13_hv_pmos w=24u l=1u  ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
 
 * I_EQ source; the DAC adds I/4 to it at qa
@@ -45,6 +45,27 @@ XCEQ  ieq    vcp eq_c   vdd sg13_hv_pmos w=32u l=1u  ng=16 as=6.68p ad=6.08p ps=
 XPDRA xpdr_m pg    vdd    vdd sg13_hv_pmos w=10u l=10u  ng=5 as=2.2p  ad=2.2p  ps=14.2u pd=14.2u  ; 10 um for 2.5 uA
 XPDRB dr_c   pg    xpdr_m vdd sg13_hv_pmos w=10u l=10u  ng=5 as=2.2p  ad=2.2p  ps=14.2u pd=14.2u
 XSDR  idref  holdh dr_c   vdd sg13_hv_pmos w=2u  l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; off in hold
+
+
+* ----------------------------------------------------------------------------
+* Flat class-A bias
+* ----------------------------------------------------------------------------
+
+* X is a PTAT part from gn plus VBE over rppd, which falls with
+* temperature, so their sum is flat. QX runs on a copy of iref, which pulls
+* the follower up whenever QX is off, so the loop has no zero-current state.
+* Without the cascode QX would sit at VBE plus the follower's VGS, over 1.6 V.
+XNXP  pgx   gn    vss   vss sg13_hv_nmos w=4.45u l=10u  ng=1  as=1.51p  ad=1.51p  ps=9.58u  pd=9.58u   ; PTAT part, 2 uA, 37 % of X
+XPXQ  xqc   pg    vdd   vdd sg13_hv_pmos w=5u    l=10u  ng=1  as=1.7p   ad=1.7p   ps=10.68u pd=10.68u  ; 2.5 uA into QX, half a stacked 10 um pair
+XNXC  xqc   co2   xqk   vss sg13_hv_nmos w=16u   l=1u   ng=4  as=4.24p  ad=3.04p  ps=26.12u pd=17.52u  ; gate at VBE plus 0.33 V keeps the VCE of QX near 0.35 V
+XQX   xqk   xqb   vss   vss npn13G2      Nx=1   selft=0
+XNXF  pgx   xqc   xqb   vss sg13_hv_nmos w=4u    l=2u   ng=1  as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u   ; follower, carries VBE/R
+XRX   xqb   vss   vss       rppd         w=0.5u  l=38.2u b=9                                            ; 200 kOhm, 3.45 uA; rppd spreads 10 % against 25 % for rhigh
+XCX   xqc   vss             cap_cmim     w=26u   l=26u                                                  ; 1 pF, dominant pole of the loop
+
+* X master
+XPXMA xm_m  pgx   vdd   vdd sg13_hv_pmos w=24u   l=10u  ng=12 as=5.16p  ad=4.56p  ps=33.16u pd=28.56u  ; same as each X source
+XPXMB pgx   pgx   xm_m  vdd sg13_hv_pmos w=24u   l=10u  ng=12 as=5.16p  ad=4.56p  ps=33.16u pd=28.56u
 
 
 * ----------------------------------------------------------------------------
@@ -75,7 +96,8 @@ XPFO vcs   pa     vdd   vdd sg13_hv_pmos w=30u l=5u   ng=15 as=6p    ad=6p    ps
 XPKT ct2   pa     vdd   vdd sg13_hv_pmos w=0.3u l=5u  ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; 50 nA, a quarter of I at code 1
 XPKQ kq_c  pa     vdd   vdd sg13_hv_pmos w=0.3u l=5u  ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; 50 nA
 XSKQ qc    holdhb kq_c  vdd sg13_hv_pmos w=1u   l=0.5u ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u   ; in hold only, so k is untouched
-XPFP vpre  pa     vdd   vdd sg13_hv_pmos w=36u l=5u   ng=18 as=7.44p ad=6.84p ps=47.44u pd=42.84u  ; X, so vpre sits at the arrays' level
+XPFPA fp_m pgx    vdd   vdd sg13_hv_pmos w=24u l=10u  ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u  ; X, so vpre sits at the arrays' level
+XPFPB vpre  pgx    fp_m  vdd sg13_hv_pmos w=24u l=10u  ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
 
 * Power-on boost: about 5 X more into vpre until ready, so the four state
 * nodes (about 33 pF each) charge in about 3 us rather than 13 us. It needs
@@ -141,12 +163,32 @@ XSYN  yn   holdh vpre vss sg13_hv_nmos w=4u l=1u    ng=1 as=1.36p ad=1.36p ps=8.
 * hold asserted and the cascode gates at vss. ready rises once the replica
 * carries more than a quarter of X again, that is with every node within
 * about 36 mV of its level.
-xdet  det   vpre  vss   vss  virbiq_q32                                                                  ; 32 of the replica's 288, 0.67 uA at level
+xdet  det   vpre  vss   vss  virbiq_q32                                                                  ; 32 of the replica's 288, 0.61 uA at level
 XNDC  detd  gn    det   vss  sg13_hv_nmos w=4u   l=1u  ng=2 as=1.04p ad=0.84p ps=6.68u  pd=5.08u   ; gate at gn keeps the detector's VCE near 0.3 V
 XPDD  detd  detd  vdd   vdd  sg13_hv_pmos w=2u   l=4u  ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u
-XPDM  rdy   detd  vdd   vdd  sg13_hv_pmos w=2u   l=4u  ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u   ; 1:1
+XSRX  rdys  xbad  vdd   vdd  sg13_hv_pmos w=1u   l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; opens until X is up
+XPDM  rdy   detd  rdys  vdd  sg13_hv_pmos w=2u   l=4u  ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u   ; 1:1
 XNRS  rdy   gn    vss   vss  sg13_hv_nmos w=0.4u l=10u ng=1 as=0.14p ad=0.14p ps=1.48u  pd=1.48u   ; W/L 1/60 of the diode, 0.17 uA
 XNRP  rdy   pdh   vss   vss  sg13_hv_nmos w=1u   l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; no floating gate in power-down
+
+* X detector
+* xbad falls once X/8 exceeds 0.5 uA PTAT. The threshold is 73 % of X at
+* 27 C and 92 % of the least X at 85 C, and the PTAT part alone never
+* reaches it. Ready waits for X through a switch in series with the
+* detector's mirror. A pull-down on rdy in its place stopped the operating
+* point search at every step (gmin, source and transient) at tt.
+* X crosses the threshold about 1 us before it settles, because the pgx
+* line slews on X itself. The 1 pF on xbad, discharged by the excess of X/8
+* over the threshold, holds the switch open a few us longer. It sits on vdd
+* so that the switch also stays open while the supply ramps.
+XPXKA xk_m  pgx   vdd   vdd  sg13_hv_pmos w=3u    l=10u ng=1 as=1.02p  ad=1.02p  ps=6.68u pd=6.68u   ; X/8
+XPXKB xkn   pgx   xk_m  vdd  sg13_hv_pmos w=3u    l=10u ng=1 as=1.02p  ad=1.02p  ps=6.68u pd=6.68u
+XNKD  xkn   xkn   vss   vss  sg13_hv_nmos w=2u    l=10u ng=1 as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
+XNKM  xbad  xkn   vss   vss  sg13_hv_nmos w=2u    l=10u ng=1 as=0.68p  ad=0.68p  ps=4.68u pd=4.68u   ; 1:1
+XPKA  xt_m  pg    vdd   vdd  sg13_hv_pmos w=2u    l=10u ng=1 as=0.68p  ad=0.68p  ps=4.68u pd=4.68u   ; 0.2 of the master, 0.5 uA
+XPKB  xbad  pg    xt_m  vdd  sg13_hv_pmos w=2u    l=10u ng=1 as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
+XPKD  xbad  pdhb  vdd   vdd  sg13_hv_pmos w=1u    l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; no floating gate in power-down
+XCKB  xbad  vdd               cap_cmim     w=26u   l=26u                                             ; 1 pF, see below
 
 * ready buffer
 XRIN  rdyb  rdy   vss   vss  sg13_hv_nmos w=0.5u l=1u  ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; slow input, so a long gate
@@ -160,6 +202,8 @@ XROP  ready rdyb  vdd   vdd  sg13_hv_pmos w=1u   l=0.4u  ng=1 as=0.34p ad=0.34p 
 * ----------------------------------------------------------------------------
 
 XDPG pg  pdhb vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; minimum, no current
+XDPX pgx pdhb vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XDXQ xqc pdh  vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XDCP vcp pdhb vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XDPA pa  pdhb vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XDGN gn  pdh  vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -171,6 +215,7 @@ XDCO vco holdh vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u 
 * ----------------------------------------------------------------------------
 
 XWPG  pg   vdd cparasitic c=30f  ; spans every source
+XWPX  pgx  vdd cparasitic c=20f
 XWCP  vcp  vss cparasitic c=20f
 XWGN  gn   vss cparasitic c=10f
 XWPRE vpre vss cparasitic c=15f  ; to four switches

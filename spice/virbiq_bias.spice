@@ -138,15 +138,14 @@ XHIR irep holdh vss vss sg13_hv_nmos w=1u   l=0.5u  ng=1 as=0.34p ad=0.34p ps=2.
 * may come from vdd. Outside power-down the replica runs at X all the time,
 * so vpre stays at its level after hold and the power-on detector below
 * does not fall back.
-xpre_1 vpre vpre vss  vss virbiq_q32                 ; 288 units at X, the density of every state array
+xpre_1 vpre vpre vss  vss virbiq_q32                 ; 232 units at X, the density of every state array
 xpre_2 vpre vpre vss  vss virbiq_q32
 xpre_3 vpre vpre vss  vss virbiq_q32
 xpre_4 vpre vpre vss  vss virbiq_q32
 xpre_5 vpre vpre vss  vss virbiq_q32
 xpre_6 vpre vpre vss  vss virbiq_q32
 xpre_7 vpre vpre vss  vss virbiq_q32
-xpre_8 vpre vpre vss  vss virbiq_q32
-xpre_9 vpre vpre vss  vss virbiq_q32
+xpre_8 vpre vpre vss  vss virbiq_q8
 XSIR  vpre pdh   iref vss sg13_hv_nmos w=2u l=0.5u  ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; few mV at 12 uA
 XSXP  xp   holdh vpre vss sg13_hv_nmos w=4u l=1u    ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 8 uA of boost at 20 mV; L 1 um keeps leakage in fA
 XSXN  xn   holdh vpre vss sg13_hv_nmos w=4u l=1u    ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -163,7 +162,7 @@ XSYN  yn   holdh vpre vss sg13_hv_nmos w=4u l=1u    ng=1 as=1.36p ad=1.36p ps=8.
 * hold asserted and the cascode gates at vss. ready rises once the replica
 * carries more than a quarter of X again, that is with every node within
 * about 36 mV of its level.
-xdet  det   vpre  vss   vss  virbiq_q32                                                                  ; 32 of the replica's 288, 0.61 uA at level
+xdet  det   vpre  vss   vss  virbiq_q32                                                                  ; 32 beside the replica's 232, 0.65 uA at level
 XNDC  detd  gn    det   vss  sg13_hv_nmos w=4u   l=1u  ng=2 as=1.04p ad=0.84p ps=6.68u  pd=5.08u   ; gate at gn keeps the detector's VCE near 0.3 V
 XPDD  detd  detd  vdd   vdd  sg13_hv_pmos w=2u   l=4u  ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u
 XSRX  rdys  xbad  vdd   vdd  sg13_hv_pmos w=1u   l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; opens until X is up

@@ -858,3 +858,19 @@ the signal needs the follower biased well above the base current with
 that bias taken out again, or readouts that draw less from x, and the
 next attempt starts there. gain_dc_code1 stays in signoff/pending with
 this attempt recorded.
+
+61 A looser charge tolerance stops the testmode run at slow_cold
+=================================================================
+
+The vce, startup and recovery runs spend nearly all their time points at a
+few code, pd and supply edges (about 260 of the 2,335 points of vce part 1
+at tt fall within 20 ns of the code 0 edge). A copy of each vce part at tt
+with chgtol=1e-15 in place of 1e-16 read the same vce_max within 0.03 mV in
+1,749 and 1,544 accepted points against 2,335 and 2,011, and 195 s of
+analysis against 329 and 288 s. trtol=14 on top of it stopped at the pd
+edge with a time step too small in XQCO. The three decks now carry
+chgtol=1e-15, and ``signoff sim`` of startup and recovery at slow_cold read
+25.11 us and 13.45 us, as the CI of a8ba363 had. The testmode deck with the
+same setting read at fast_hot in 334 s but stopped at slow_cold at 3.5 us,
+on the first clock edges, with a time step too small in XQT2, as note 26
+had found with trtol=20 as well. It keeps the configuration's 1e-16.

@@ -874,3 +874,96 @@ chgtol=1e-15, and ``signoff sim`` of startup and recovery at slow_cold read
 same setting read at fast_hot in 334 s but stopped at slow_cold at 3.5 us,
 on the first clock edges, with a time step too small in XQT2, as note 26
 had found with trtol=20 as well. It keeps the configuration's 1e-16.
+
+62 Second attempt on gain_dc_code1: a full-density return
+==========================================================
+
+The second attempt took a copy of x from INT2's replica with 288 units a
+half, fed its emitter current into a 288-unit sensor at the readouts'
+density, and returned the sensor's base current through a PMOS mirror of
+8:15:8 (3 um2 units) into x and into gy, with 1.9 pF of MIM at x for the
+readouts' base charge that the return cancels. It added 1,152 npn13G2.
+``signoff sim`` of the ac bench with the extracted core (288-unit arrays,
+PTAT X) read the DC gain at code 1 at -0.24, -0.32 and -0.22 dB and its
+f-3dB at 36.2, 32.5 and 40.5 kHz at tt, slow_cold and fast_hot, with
+f3db_c12 at 445.3, 405.2 and 493.3 kHz. The MIM cost about 5 % of
+f3db_c12 because the return fades above about 300 kHz, and the next
+attempt did the same with a third of the emitters, so this one was not
+carried to offset, noise or vce. A cut at 2:1 into x, with the sensor's
+collector 0.1 V below its base, fell into a second operating point at
+fast_hot (-6.49 dB, 93.6 uA in the sensor): at a return of two readouts'
+base current or more, INT1's DC balance has a second solution at large x.
+
+Runs on copies of the tt ac deck showed why note 60's return lost f-3dB.
+An ideal return into x alone read 0.00 dB and 31.7 kHz, because INT1's
+follower also draws x/beta from gy, about 8 % of I at code 1; an ideal
+return into x and gy read +0.07 dB and 37.3 kHz, 1/12 of the code 12
+figure. A return must serve both nodes.
+
+63 Third attempt on gain_dc_code1: mirror mismatch in the return
+================================================================
+
+The third attempt used 96-unit copy and sensor arrays (x/3 at the
+readouts' density), a mirror of 3:17:9 in 1.5 um/2 um units and no MIM.
+The ac bench read -0.20, -0.28 and -0.19 dB at code 1 (38.0, 34.2 and
+42.2 kHz) at tt, slow_cold and fast_hot, but the 30 samples of the offset
+bench at tt read offset_code1 at 505.7 nA (3 sigma 473.5, mean +32). The
+return's mirror works in weak inversion: a 1 % wider x output moved the
+output by 11.2 nA at code 1, the diode by -7.1 nA and 1 mV on the copy
+array by 27.4 nA, and the samples implied about 72 nA sigma a half. The
+mirror units went to 1.5 um/6 um, three times the area, which read
+offset_code1 475.8 nA and the DC gain at code 1 at -0.23, -0.31 and
+-0.21 dB (288-unit arrays, PTAT X). That return was taken.
+
+64 The return after the 232-unit arrays
+=======================================
+
+The return's copy array sits beside INT2's replica of x, so when the
+replica went from 288 to 232 units a 96-unit copy would have carried
+0.41 x instead of x/3, a return of 2.3 readouts' base current, past the
+second operating point of note 62. The copy and the sensor went to
+80 units each (0.345 x at the readouts' density) and the x output of the
+mirror to 16 units, 1.84 readouts. With the flat X of note 65 and the
+232-unit core, ``signoff sim`` on revision 6887596 read the DC gain at
+code 1 at -0.27 dB (tt), -0.40 dB (slow_cold) and -0.19 dB (fast_hot), and
+the 30 offset samples at tt read 401.1 nA (code 12) and 391.8 nA (code 1).
+
+65 Flat class-A bias: three faults on the way
+=============================================
+
+X is now a PTAT part from iref (about 2 uA at tt) plus VBE of QX over
+200 kOhm of rppd (about 3.45 uA at tt), on a gate line of its own. Three
+faults were met. An NMOS pull-down on rdy, driven by the X comparator,
+stopped the operating point at tt in gmin stepping, source stepping and
+the transient operating point alike; a series PMOS switch in the ready
+detector's mirror converges by gmin stepping in about 32 s. Ready then
+rose at 3.0 us with X at 74 % of its value, because the gate line slews on
+X itself; 1 pF on the comparator's output holds ready until X is within
+0.04 % at tt, and startup grew from 22.6 to 25.2 us at tt and from 25.9
+to 29.0 us at slow_cold. QX without a cascode sat at 1.65 V of VCE; a
+cascode gated at co2 holds it at 0.31 to 0.37 V. rppd was chosen over
+rhigh for its spread (10 % against 25 %) and drift (+170 against
+-2300 ppm/K). The bias cell alone, at DC, gives X at 5.46 uA at tt and at
+5.10 to 5.94 uA over the MOS, resistor and HBT corners at -20 C, the least
+at MOS ss, HBT bcs and resistor wcs; in the whole filter X reads about
+0.35 % lower (5.44 uA at tt, 5.14 uA at slow_cold), so that worst corner
+sits at about 5.08 uA, 0.4 % above the 5.06 uA it must keep, with no
+mismatch included.
+
+66 The core at 232 units a junction
+===================================
+
+Every 288-unit array of INT1 and INT2 is now seven 32-unit and one 8-unit
+array, 232 units, which brings the drawn core from 4,864 to 3,968 npn13G2
+emitters, under the kit's 4,000 (npn13G2.bR). Each 232-unit junction is
+drawn as 8 rows of 29 a half, p and n interleaved about one centroid.
+With PTAT X, ``signoff sim`` on revision 8b652a0 read offset 452.5 nA and
+offset_code1 364.7 nA from the 30 samples at tt (437.9 and 380.5 nA from
+100 samples), a rise of about 8.6 % where the arrays alone would give
+11.4 %, because the copies of I also contribute. x lost about 0.5 pF of
+junction capacitance, so f3db_c12 rose by about 2 % (478.0 kHz at tt).
+The fitted pole of the testmode run at tt fell from 82.3 to 70.2 ns and
+step_f0 read -9.01 % against -9.57 %, far from the 5 % of its row. make
+pex took 197 s against about 255 s, most of it signoff's match of INT1.
+Dummy rows are not drawn: one at the top and bottom of each array would
+add 58 emitters an array, 696 on INT1 alone, against 32 to spare.

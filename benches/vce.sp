@@ -3,12 +3,6 @@ virbiq vce: worst VCE of every npn13G2 through power-up, code 0 and pd
 .param vdd=3.3 vddd=1.2
 .include harness.inc
 
-* The clock is static, so the inner nodes of the kit's flip-flops, which need
-* the configuration's charge tolerance at a clock edge, stay still. The code
-* and pd edges pass at 1e-15 with the same figure in about two thirds of the
-* time points.
-.options chgtol=1e-15
-
 * Two runs of 70 us. Part 1 starts from a dead supply: supplies and code
 * pins ramp together in 10 us with pd low and code 31, the code steps to 0
 * at 20 us and to 1 at 30 us. Part 2 is powered from the operating point
@@ -48,7 +42,6 @@ save v(xdut.xint1.cfp) v(xdut.xint1.cfn) v(xdut.xint1.kp) v(xdut.xint1.kn)
 save v(xdut.xint2.crp) v(xdut.xint2.crn) v(xdut.xrp) v(xdut.xrn) v(xdut.gxp) v(xdut.gxn)
 save v(xdut.xint2.csp) v(xdut.xint2.csn)
 save v(xdut.qa) v(xdut.qb) v(xdut.qc) v(xdut.xqfb.clq) v(xdut.xout.cop) v(xdut.xout.con)
-save v(xdut.xbc.ep) v(xdut.xbc.en) v(xdut.xbc.cp) v(xdut.xbc.cn)
 
 * Budget: the run stops after 3,000 time points, under eight minutes on
 * one core, and then prints no figure.
@@ -92,13 +85,9 @@ let vce_dmp   = v(xdut.yp)
 let vce_dmn   = v(xdut.yn)
 let vce_outp  = v(xdut.xout.cop)
 let vce_outn  = v(xdut.xout.con)
-let vce_cpyp  = v(xdut.xbc.ep)
-let vce_cpyn  = v(xdut.xbc.en)
-let vce_senp  = v(xdut.xbc.cp) - v(xdut.xbc.ep)
-let vce_senn  = v(xdut.xbc.cn) - v(xdut.xbc.en)
 
 * every collector and emitter pair
-set pairs = ( vce_qco vce_qt2 vce_qt1 vce_pre vce_det vce_qx vce_logp vce_logn vce_lsup vce_lsun vce_src1p vce_src1n vce_lsyp vce_lsyn vce_folp vce_foln vce_rdxp vce_rdxn vce_snkp vce_snkn vce_rdrp vce_rdrn vce_repp vce_repn vce_lsxp vce_lsxn vce_src2p vce_src2n vce_eq vce_tun vce_lq vce_dmp vce_dmn vce_outp vce_outn vce_cpyp vce_cpyn vce_senp vce_senn )
+set pairs = ( vce_qco vce_qt2 vce_qt1 vce_pre vce_det vce_qx vce_logp vce_logn vce_lsup vce_lsun vce_src1p vce_src1n vce_lsyp vce_lsyn vce_folp vce_foln vce_rdxp vce_rdxn vce_snkp vce_snkn vce_rdrp vce_rdrn vce_repp vce_repn vce_lsxp vce_lsxn vce_src2p vce_src2n vce_eq vce_tun vce_lq vce_dmp vce_dmn vce_outp vce_outn )
 
 * worst of all pairs over the run
 let vce_max_v = 0

@@ -519,9 +519,11 @@ revision and the run or row that covers it.
        at 4; -2.91 dB at code 1 at slow_cold. The readouts draw about
        30 nA from each x whatever the code.
      - serious
-     - Open. A first base-current return into x met the DC gain but
-       rolled off within the passband at code 1 and stopped a vce run, so
-       it was not taken (failure log, note 60).
+     - Open. A return of the base current of a sensor array fed by a copy
+       of x at the readouts' density, into x and into gy, met the row at
+       every corner, but its slow mirror left a doublet in the passband
+       that the testmode reading refused, so it was taken out (failure
+       log, notes 60 and 62 to 64, 67).
      - Project row gain_dc_code1, listed in signoff/pending.
    * - C6
      - tt: the output drifted 0.22 mV in the 0.5 us before the sq edge and
@@ -565,5 +567,228 @@ revision and the run or row that covers it.
      - Code 1: injecting a fixed 29.8 nA into each x moves the DC gain from
        -2.42 to -1.21 dB (tt) only, because the base current grows with x.
      - serious
-     - Open with C3. The return must follow x and beta over the passband.
+     - Open with C3. A return must serve gy as well as x, because a return
+       into x alone restores the DC gain but takes f-3dB at code 1 to
+       31.7 kHz (note 62), and it must stay flat to several times f0.
      - Project row gain_dc_code1, listed in signoff/pending.
+
+12 Emitter count
+================
+
+The kit recommends at most 4,000 npn13G2 emitters a chip (npn13G2.bR). The
+following table gives every junction array of this revision, counted from
+the schematics, with the offset sensitivity of section 8 (1 mV on the base
+of the whole array, tt, code 12, with PTAT X at 6 uA; the flat X of 5.44 uA
+scales each figure by about 0.91) and the 3-sigma share that the array's
+units buy at the kit's unit spread of 2.6 mV of VBE.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Array
+     - Units a half
+     - Emitters
+     - DC path
+     - Sensitivity (nA/mV)
+     - 3-sigma share (nA)
+   * - LOG diode
+     - 288
+     - 576
+     - yes
+     - 213
+     - 98
+   * - INT1 u and y level shifts, source, readout, follower, sink (six)
+     - 232 each
+     - 2,784
+     - yes
+     - 210 to 221
+     - 108 to 113 each
+   * - OUT transistor
+     - 288
+     - 576
+     - yes
+     - 222
+     - 102
+   * - INT2 x readout and x replica
+     - 232 each
+     - 928
+     - no
+     - 3.5 to 4.3
+     - 2
+   * - INT2 level shift and source
+     - 64 each
+     - 256
+     - no
+     - 4.3
+     - 4
+   * - QFB diode and sinks
+     - 64 and 64 (diode shared)
+     - 192
+     - no
+     - not run
+     - not run
+   * - Precharge replica and ready detector
+     - 232 and 32 (shared)
+     - 264
+     - no
+     - none, off the signal path
+     - none
+   * - Single devices (QX, bias stacks, QFB tuning pair)
+     - 1
+     - 6
+     - no
+     - shared by both halves
+     - none
+
+The drawn core (INT1 and INT2) holds 3,968 emitters and the whole filter
+5,582. With equal sensitivities s on J DC-path junctions, a unit spread
+sigma_u and a 3-sigma target T, the least total on the DC path is
+N = 9 (J s sigma_u)^2 / T^2. With J = 16, s = 195 nA/mV (flat X),
+sigma_u = 2.6 mV and T = 408 nA (the 420 nA design point less about
+100 nA of the copies of I), N is 3,560, and with all 500 nA given to the
+HBTs 2,370. The DC path holds 3,936 today.
+
+The changes that bring the count down follow, each with its cost. Only
+the first is built.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Core
+     - Whole filter
+     - Cost
+   * - Every core array at 232 units (built, with flat X)
+     - 3,968
+     - 5,582
+     - Offset 401 and 392 nA at 3 sigma (codes 12 and 1, 30 samples,
+       flat X), 452 and 365 nA with PTAT X; step_f0 -9.0 % at tt against
+       -9.6 %; f3db_c12 up about 2 %.
+   * - INT2's x readout and replica at 64 units a half
+     - 3,296
+     - 4,910
+     - Peaking at code 31 and noise at fast_hot rose when this was last
+       tried with a slow cascode (failure log, note 30); needs the fast
+       cascodes of finding L3 first.
+   * - LOG and OUT at 232 units
+     - 3,968
+     - 5,470
+     - About 3 % more offset.
+   * - Precharge replica at 64 units with X scaled to its density
+     - 3,968
+     - 5,414
+     - The precharge level then depends on a 3.6:1 current ratio.
+   * - Eleven DC-path junctions or fewer (a four-junction INT1)
+     - about 2,000 less
+     - under 4,000
+     - Not buildable as planned: its mirrors cannot be both matched and
+       fast (findings F1 to F3).
+
+The whole filter therefore stays over 4,000 with sixteen DC-path junctions
+(signoff/pending, npn_count), while the drawn core passes with 32 to
+spare, too few for dummy rows (58 emitters an array; core_dummies).
+
+13 Findings on CI time, the emitter count, the step lag and the flat bias
+========================================================================
+
+The findings of the last three readings of the design follow, each with
+its failing case, the fix in this revision (or the reason for none) and
+the run or row that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C4
+     - The drawn core held 4,864 npn13G2 emitters and the filter about
+       6,500, against the kit's 4,000 a chip (npn13G2.bR).
+     - serious
+     - Every core array at 232 units (3,968 emitters), with flat X to hold
+       the offset margin (L5, F4). The count of every array and the
+       changes that would lower it further are in section 12.
+     - DRC of signoff/virbiq_core.toml; offset rows.
+   * - C5
+     - CI took 37 minutes on 8 cores in the last clean-clone run, against
+       30.
+     - serious
+     - Fewer emitters (the match of INT1 falls with the square of its
+       count), the two integrators extracted side by side with the
+       project tests, vce, startup and recovery at a charge tolerance of
+       1e-15 (failure log, notes 61 and 67) and one clock edge less in
+       testmode. CI_RESULT
+     - The README's CI split; signoff/pending (bench_cpu) while over.
+   * - C7
+     - virbiq_dac wrote the same fifteen devices out for each of its nine
+       copies of I.
+     - minor
+     - virbiq_dacsw holds one copy's units, switches and dumps and is
+       instanced per copy. A script compared the flattened device list
+       with the old one (135 devices, equal), and the 30 samples of the
+       offset bench at tt read 432.09 and 361.71 nA as before.
+     - Offset rows.
+   * - E5
+     - CI's budget and the emitter budget did not add up.
+     - serious
+     - CI as C5. The emitter section (section 12) counts every array and
+       states the whole-filter target, which sixteen DC-path junctions
+       cannot meet.
+     - The README's CI split; section 12.
+   * - L1
+     - The lag budget of the failure log leaves out the forward path from
+       x into INT2's source.
+     - serious
+     - Open. The node-phase run (crp, fcp, xr, gx and the pad with the
+       bypass open and closed) was not run in this revision.
+     - step_f0, listed in signoff/pending.
+   * - L2
+     - Halving the lag outside the loop does not reach 5 %.
+     - serious
+     - None within the offset row; the row is out of reach with three
+       records in the lock.
+     - step_f0, listed in signoff/pending.
+   * - L3
+     - The output cascodes and the second readout's cascodes run in
+       strong inversion, about 17 ns of lag each.
+     - serious
+     - Open. Not resized in this revision.
+     - step_f0, peaking, vce_max.
+   * - L4
+     - The test pad's lag differs between the step (R_T in series) and the
+       AC fit (bypass closed).
+     - minor
+     - Open. R_T stays at 2 kOhm in this revision.
+     - step_f0.
+   * - L5
+     - The drawn core can pass 4,000 emitters at 232 units a junction.
+     - serious
+     - Taken with flat X (failure log, note 66). The fitted pole at tt fell
+       from 82.3 to 70.2 ns and step_f0 read -9.0 % at tt.
+     - DRC of the core; offset rows.
+   * - F1 to F3
+     - The four-junction INT1's mirrors cannot be both matched and fast,
+       its noise reads 10.9 to 12.6 nA at fast_hot, and its new transistor
+       sees 2.2 to 2.4 V of VCE.
+     - fatal for that change
+     - Not built, for these three reasons.
+     - The plan's section on the flat bias.
+   * - F4
+     - The flat bias must give about 5.4 uA at tt to keep 5.06 uA at
+       -20 C at every resistor and HBT corner.
+     - serious
+     - X is a PTAT part plus VBE over 200 kOhm of rppd: 5.44 uA at tt in
+       the filter, 5.10 uA at -20 C at the worst corner of the bias cell
+       alone (failure log, note 65).
+     - function at slow_cold; noise at fast_hot; offset rows.
+   * - F5
+     - A VBE over R reference has a zero-current state, and ready watched
+       only the state nodes.
+     - serious
+     - QX runs from a copy of iref, and ready waits for X/8 to pass
+       0.5 uA PTAT, held 1 pF longer; X is within 0.04 % of its value at
+       ready at tt and 0.13 % at fast_hot.
+     - startup and vce_max at every corner.

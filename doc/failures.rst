@@ -967,3 +967,25 @@ step_f0 read -9.01 % against -9.57 %, far from the 5 % of its row. make
 pex took 197 s against about 255 s, most of it signoff's match of INT1.
 Dummy rows are not drawn: one at the top and bottom of each array would
 add 58 emitters an array, 696 on INT1 alone, against 32 to spare.
+
+67 The base-current return breaks the testmode reading
+======================================================
+
+The clean-clone CI of revision 1d83188, with the return of note 64 in the
+filter, met gain_dc_code1 at every corner but stopped two of the three
+testmode readings: the AC fit's f0 moved -0.60 % (tt) and -0.80 %
+(slow_cold) between the bands up to 2 and 4 times f-3dB, past the 0.5 % at
+which the reading refuses the fit (fast_hot read -0.34 %, against -0.41 %
+at tt before). The return carries a few nA through a PMOS mirror in weak
+inversion, so it fades far below f-3dB at code 12 and leaves a doublet of
+about 0.2 dB in the passband, which the biquad with a pole and a delay
+cannot follow. A return fast enough to stay flat to several times f0 needs
+its mirror biased far above the base current with that bias taken out
+again, whose mismatch lands on x (note 62). The return was taken out of
+the filter and is kept as attempts/virbiq_bcomp_a4.spice; gain_dc_code1
+stands in signoff/pending with four recorded attempts.
+
+The same CI stopped vce part 1 at tt at the code 0 edge (20.0 us) with a
+time step too small in QX, the flat bias's new transistor, at the charge
+tolerance of 1e-15 of note 61. The vce deck is back at the configuration's
+1e-16; startup and recovery passed at every corner at 1e-15 and keep it.

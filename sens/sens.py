@@ -15,7 +15,7 @@ PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 MODELS = f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/models"
 CELLS = ["virbiq_q32", "virbiq_q8", "virbiq_log", "virbiq_int1", "virbiq_int2",
          "virbiq_qfb", "virbiq_out", "virbiq_dacsw", "virbiq_dac", "virbiq_bias",
-         "virbiq_levelshift", "virbiq_ctrl", "virbiq_bcomp"]
+         "virbiq_levelshift", "virbiq_ctrl"]
 CODES = [1, 12]
 
 HEADER = f"""virbiq sens: differential output at the operating point
@@ -62,7 +62,6 @@ JUNCTIONS = [
     ("INT2 source",          "virbiq_int2", "xsrcp_", "gxp"),
     ("QFB I_EQ diode",       "virbiq_qfb",  "xeq_",   "qa"),
     ("QFB p sink",           "virbiq_qfb",  "xdmp_",  "qb"),
-    ("Return copy of x",     "virbiq_bcomp", "xcrp_", "xrp"),
 ]
 
 # Copies of I in the DAC: (label, instance pattern).

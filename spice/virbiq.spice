@@ -23,6 +23,5 @@ xint1  vdd vss inp inn xp xn yp yn gup gun gyp gyn vct     virbiq_int1
 xint2  vdd vss xp xn yp yn gxp gxn xrp xrn vct vco     virbiq_int2
 xqfb   vdd vss qa qb qc yp yn vct                        virbiq_qfb
 xout   vdd vss yp yn outp outn tp tn vco tenh tenhb      virbiq_out
-xbc    vdd vss xp xn xrp xrn gyp gyn vco                 virbiq_bcomp
 
 .ends virbiq

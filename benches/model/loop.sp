@@ -39,7 +39,6 @@ xint1  vdd 0 inp inn xp xn yp yn gup gun gyp gyn vct   virbiq_int1
 xint2  vdd 0 xp xn yp yn gxp gxn xrp xrn vct vco       virbiq_int2
 xqfb   vdd 0 qa qb qc yp yn vct                        virbiq_qfb
 xout   vdd 0 yp yn outp outn tp tn vco 0 vdd           virbiq_out
-xbc    vdd 0 xp xn xrp xrn gyp gyn vco                 virbiq_bcomp
 
 * start values, as in the whole filter's harness
 .nodeset v(inp)=0.562 v(inn)=0.562 v(xp)=0.571 v(xn)=0.571

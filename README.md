@@ -8,9 +8,10 @@ the code (section 2 gives the figures), and a PTAT reference current keeps
 the corner flat with temperature. A test mode steps the input with a known
 current and brings the output out on two pads, so that a tester reads the DC
 gain and f0 from the step response. Every junction that sets the DC gain is
-an array of 288 written-out npn13G2 units, because the kit draws an
-independent IS for each instance. The integrators INT1 and INT2 with their
-capacitors are drawn by a klayout.db script and extracted.
+an array of written-out npn13G2 units (232 in the integrators, 288 in the
+input and output cells), because the kit draws an independent IS for each
+instance. The integrators INT1 and INT2 with their capacitors are drawn by
+a klayout.db script and extracted.
 
 ## 1 Block diagram
 
@@ -35,11 +36,12 @@ SystemVerilog in `logic/`, synthesised onto sg13g2_stdcell by `make logic`.
 | virbiq_qfb | translinear cell that sinks k I = (I_EQ/I_LQ) I from each y node |
 | virbiq_out | output transistors, cascodes, R_T and bypass switches |
 | virbiq_dac | binary current-steering DAC, each copy of I its own switched array of PMOS units |
-| virbiq_bias | reference mirrors, X and I_T, cascode gates, precharge at the arrays' density, power-on hold |
+| virbiq_bias | reference mirrors, flat X (PTAT part plus VBE over rppd) and I_T, cascode gates, precharge at the arrays' density, power-on hold that waits for X |
 | virbiq_ctrl | level shifters from vddd to vdd, hold = pd or code 0 or not ready |
 | virbiq_dacsw | one switched copy of I (binary PMOS units, switches and dumps), instanced per copy |
 | virbiq_levelshift | one level shifter, instanced per signal |
 | virbiq_q32 | unit array of 32 written-out npn13G2 |
+| virbiq_q8 | unit array of 8 written-out npn13G2, which tops seven of 32 up to 232 |
 | virbiq_testctl | test logic, clk_test / 8 and test current enable |
 
 Beside the circuit, `model/` holds the Python model of the filter (the
@@ -188,8 +190,9 @@ failing item is listed in `signoff/pending`, which CI prints.
 
 ## 4 Commands
 
-Run the whole filter's response at the typical corner (builds the logic
-netlist first):
+Run the whole filter's response at the typical corner, its four codes side
+by side, and draw it into `build/ac/virbiq_ac.png` beside the printed
+figures (builds the logic netlist, the layout and the extraction first):
 
     make ac
 

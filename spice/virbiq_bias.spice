@@ -215,6 +215,8 @@ XDCO vco holdh vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u 
 
 XWPG  pg   vdd cparasitic c=30f  ; spans every source
 XWPX  pgx  vdd cparasitic c=20f
+XWQK  xqk  vss cparasitic c=20f  ; QX's collector, which stalled a supply ramp with no load
+XWQB  xqb  vss cparasitic c=20f
 XWCP  vcp  vss cparasitic c=20f
 XWGN  gn   vss cparasitic c=10f
 XWPRE vpre vss cparasitic c=15f  ; to four switches

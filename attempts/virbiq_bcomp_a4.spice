@@ -1,5 +1,5 @@
 * ============================================================================
-* virbiq_bcomp.spice  base-current return into x and gy, both halves
+* virbiq_bcomp_a4.spice  fourth attempt, return taken out for its slow mirror
 * ============================================================================
 * The two readouts on x and INT1's follower draw base current that does not
 * scale with I. A copy of x at the readouts' density feeds the emitter of a

@@ -476,6 +476,13 @@ and read the same -1.10 dB at code 4, f-3dB 511.1 kHz at code 12 and
 peaking 0.61 dB at code 31. The other benches were not run at the
 crossings.
 
+With the 232-unit core and the flat X, ``signoff sim
+crossings/virbiq_crossings.toml ac --corner passive_fast`` on revision
+3c24d06 read gain_dc -0.89 dB at code 4, f-3dB 523.6 kHz at code 12 and
+peaking 0.59 dB at code 31, so that case now holds and has left
+signoff/pending. The project's row at code 1 read -3.17 dB there, which
+its pending row records.
+
 11 Findings on the drawn core and its repairs
 =============================================
 
@@ -661,9 +668,10 @@ the first is built.
    * - Every core array at 232 units (built, with flat X)
      - 3,968
      - 5,582
-     - Offset 401 and 392 nA at 3 sigma (codes 12 and 1, 30 samples,
-       flat X), 452 and 365 nA with PTAT X; step_f0 -9.0 % at tt against
-       -9.6 %; f3db_c12 up about 2 %.
+     - Offset 389.0 and 306.7 nA at 3 sigma (codes 12 and 1, 30 samples,
+       flat X, CI of revision 3c24d06), 452.5 and 364.7 nA with PTAT X;
+       step_f0 -9.29 % at tt against -9.57 %; f3db_c12 up about 2 %;
+       noise at fast_hot 7.81 nA against 9.16 nA with the flat X.
    * - INT2's x readout and replica at 64 units a half
      - 3,296
      - 4,910
@@ -720,7 +728,8 @@ the run or row that covers it.
        count), the two integrators extracted side by side with the
        project tests, vce, startup and recovery at a charge tolerance of
        1e-15 (failure log, notes 61 and 67) and one clock edge less in
-       testmode. CI_RESULT
+       testmode. The clean-clone CI of revision 3c24d06 took 22 minutes
+       (1,310 s), the longest run 400 s.
      - The README's CI split; signoff/pending (bench_cpu) while over.
    * - C7
      - virbiq_dac wrote the same fifteen devices out for each of its nine

@@ -987,5 +987,9 @@ stands in signoff/pending with four recorded attempts.
 
 The same CI stopped vce part 1 at tt at the code 0 edge (20.0 us) with a
 time step too small in QX, the flat bias's new transistor, at the charge
-tolerance of 1e-15 of note 61. The vce deck is back at the configuration's
-1e-16; startup and recovery passed at every corner at 1e-15 and keep it.
+tolerance of 1e-15 of note 61. The vce deck went back to the
+configuration's 1e-16, and the CI of revision 1d93e84 stopped the same run
+at 7.45 us, during the supply ramp, again in QX. QX's collector and base
+carried no wire load at all; with 20 fF on each, as on the other bias
+nodes, a copy of that run's deck read vce_max 1.303 V at tt. startup and
+recovery passed at every corner at 1e-15 and keep it.

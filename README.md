@@ -54,126 +54,121 @@ and `flow/` its script through the PDK's OpenROAD flow. The datasheet is
 ## 2 Results
 
 The following table gives the figures of the run `bash .ci/run` in a fresh
-clone of revision a8ba363 with an empty HOME (started at 00:08 UTC on 8
-cores, 37 minutes in all, exit 0, 209 tests passed). Each figure is the worst over the
-corners that its row names. Every bench simulates the whole filter with
+clone of revision 3c24d06 with an empty HOME (started at 09:07 UTC on 8
+cores, 22 minutes in all, exit 0, 213 tests passed). Each figure is the worst over
+the corners that its row names. Every bench simulates the whole filter with
 INT1 and INT2 extracted from their drawn layout (capacitance only) and
 every other block as schematic, with junction areas and estimated wire
 loads; the Source column says so as "extracted core". The extracted
 netlists are Magic's, with selft=0 set again on each npn13G2 by `make pex`
-as in the schematic (failure log, note 43). The model rows compare the
+as in the schematic (failure log, note 43). The model row compares the
 Python model, with its parameters from block benches at the same corner,
-against the whole filter's AC in the same command. Both configurations
-ended in SIGNOFF OPEN: every item that failed is listed in
-`signoff/pending`.
+against the whole filter's AC in the same command. The whole filter's configuration ended
+SIGNOFF OPEN, with every item that failed listed in `signoff/pending`, and
+the core's SIGNOFF PASS.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| Full-scale 20 kHz gain, typical (function_typ) | -1 to 1 dB | -0.25 dB | tt | extracted core | met |
-| Full-scale 20 kHz gain (function) | -1 to 1 dB | -0.31 dB | slow_cold | extracted core | met |
-| f-3dB at code 12 (f3db_c12) | 384 to 576 kHz | 426.9 kHz (469.1 at tt, 518.9 at fast_hot) | slow_cold | extracted core | met |
-| f-3dB code 31 over code 4 (tuning_ratio) | at least 6.5 | 7.26 | fast_hot | extracted core | met |
-| DC gain, codes 4, 12, 31 (gain_dc) | -1 to 1 dB | -0.80 dB | slow_cold, code 4 | extracted core | met |
-| DC gain at code 1 (gain_dc_code1, the project's own row) | -1 to 1 dB | -2.91 dB (-2.42 at tt, -1.88 at fast_hot) | slow_cold | extracted core | missed, pending |
-| Passband peaking, codes 4, 12, 31 (peaking) | at most 1 dB | 0.37 dB | fast_hot, code 31 | extracted core | met |
-| Input-referred noise, code 12 (noise) | at most 10 nA | 9.16 nA | fast_hot | extracted core | met |
-| Offset, 3 sigma of 30 samples (offset) | -500 to 500 nA | 432.1 nA | tt | extracted core | met |
-| Offset at code 1 (offset_code1) | -500 to 500 nA | 361.7 nA | tt | extracted core | met |
-| Supply current, code 31, 3.3 V (supply) | at most 250 uA | 204.5 uA | tt | extracted core | met |
-| THD, 8 uA peak, 20 kHz (thd, stretch) | at most -50 dBc | -59.7 dBc | tt | extracted core | met |
-| Step gain less AC DC gain (step_gain) | -0.5 to 0.5 dB | -0.26 dB | slow_cold | extracted core | met |
-| Step f0 less AC-fitted f0 (step_f0) | -5 to 5 % | -9.99 % (-9.57 % at tt, -9.32 % at slow_cold) | fast_hot | extracted core | missed, pending, three attempts |
-| Ringing 10 to 20 us after a step, code 31 (stability) | at most 40 nA | 0.017 nA | slow_cold | extracted core | met |
-| pd release to 2 %, code 4 (startup) | at most 100 us | 25.1 us | slow_cold | extracted core | met |
+| Full-scale 20 kHz gain, typical (function_typ) | -1 to 1 dB | -0.19 dB | tt | extracted core | met |
+| Full-scale 20 kHz gain (function) | -1 to 1 dB | -0.26 dB | slow_cold | extracted core | met |
+| f-3dB at code 12 (f3db_c12) | 384 to 576 kHz | 533.1 kHz (434.2 at slow_cold, 479.4 at tt) | fast_hot | extracted core | met |
+| f-3dB code 31 over code 4 (tuning_ratio) | at least 6.5 | 7.33 | fast_hot | extracted core | met |
+| DC gain, codes 4, 12, 31 (gain_dc) | -1 to 1 dB | -0.67 dB | slow_cold, code 4 | extracted core | met |
+| DC gain at code 1 (gain_dc_code1, the project's own row) | -1 to 1 dB | -2.47 dB (-1.82 at tt, -1.25 at fast_hot) | slow_cold | extracted core | missed, pending, four attempts |
+| Passband peaking, codes 4, 12, 31 (peaking) | at most 1 dB | 0.51 dB | fast_hot, code 31 | extracted core | met |
+| Input-referred noise, code 12 (noise) | at most 10 nA | 7.81 nA | fast_hot | extracted core | met |
+| Offset, 3 sigma of 30 samples (offset) | -500 to 500 nA | 389.0 nA | tt | extracted core | met |
+| Offset at code 1 (offset_code1) | -500 to 500 nA | 306.7 nA | tt | extracted core | met |
+| Supply current, code 31, 3.3 V (supply) | at most 250 uA | 196.1 uA | tt | extracted core | met |
+| THD, 8 uA peak, 20 kHz (thd, stretch) | at most -50 dBc | -56.5 dBc | tt | extracted core | met |
+| Step gain less AC DC gain (step_gain) | -0.5 to 0.5 dB | -0.25 dB | slow_cold | extracted core | met |
+| Step f0 less AC-fitted f0 (step_f0) | -5 to 5 % | -10.10 % (-9.29 % at tt, -8.71 % at slow_cold) | fast_hot | extracted core | missed, pending, out of reach |
+| Ringing 10 to 20 us after a step, code 31 (stability) | at most 40 nA | 0.004 nA | tt | extracted core | met |
+| pd release to 2 %, code 4 (startup) | at most 100 us | 28.9 us | slow_cold | extracted core | met |
 | R_path read with the bypass closed, ratio (cal_bypass_closed) | at most 0.8 | 0.54 | fast_hot | extracted core | met |
 | Noise added by the output sensing (sense_noise) | at most 0.5 nA | 0.016 nA | fast_hot | no circuit (sensing only) | met |
-| Worst VCE of every npn13G2, power-up at code 31, code 0 and back to 1, pd at code 1 (vce_max) | at most 1.5 V | 1.32 V | slow_cold, power-up (part 1) | extracted core | met |
-| Code 0 to code 12 recovery (recovery_code0) | at most 100 us | 13.4 us | slow_cold | extracted core | met |
-| Model f-3dB less transistor f-3dB, codes 4, 12, 31 (model_f3db) | -3 to 3 % | +0.79 % (-0.10 to +0.63 % at tt) | fast_hot, code 31 | model against extracted core | met |
+| Worst VCE of every npn13G2, power-up at code 31, code 0 and back to 1, pd at code 1 (vce_max) | at most 1.5 V | 1.34 V (1.33 at tt, 1.32 at slow_cold) | fast_hot, pd pulse (part 2) | extracted core | met |
+| Code 0 to code 12 recovery (recovery_code0) | at most 100 us | 13.3 us | slow_cold | extracted core | met |
+| Model f-3dB less transistor f-3dB, codes 4, 12, 31 (model_f3db) | -3 to 3 % | +1.07 % (-0.27 to +0.51 % at tt) | fast_hot, code 31 | model against extracted core | met |
 | Logic testbench failures, RTL and gates (logic_bench) | at most 0 | 0 | no corner | RTL and gate netlist in Icarus | met |
 | Unknown outputs after reset (logic_reset) | at most 0 | 0 | no corner | RTL and gate netlist in Icarus | met |
 | Routing violations of the test logic (flow_route) | at most 0 | 0 | slow and fast | routed test logic, OpenROAD | met |
 | Worst setup slack, 5 % derate (flow_setup) | at least 0 ns | 39.32 ns | slow | routed test logic, OpenROAD | met |
 | Worst hold slack, 5 % derate (flow_hold) | at least 0 ns | 0.167 ns | fast | routed test logic, OpenROAD | met |
 
+The integrators' junction arrays hold 232 units each (3,968 npn13G2
+emitters in the drawn core, 5,582 in the whole filter), and X, the
+class-A bias, is flat with temperature: a PTAT part from iref plus VBE over
+200 kOhm of rppd, 5.44 uA at tt and 5.14 uA at slow_cold in the filter
+(failure log, notes 65 and 66; review log, section 12).
+
 The testmode bench reads the step's edge from the raw time points of its
-run, with 6 us of settling before the sq edge and an 8 us window after
-it. step_f0 compares the step's f0 with an AC fit of a biquad, one real
-pole and a delay (measure.lagfit), which at tt reads f0 418.5 kHz, Q 0.83,
-82.3 ns and 74.8 ns with an rms log error of 0.0016, against a step f0 of
-378.5 kHz. That -9.6 % is the row's true figure (failure log, notes 56 to
-58). The 157 ns of excess lag is the arrays' junction capacitance at their
-currents; three design changes did not close the row, the last an ideal
-regulated output cascode that took 12.6 ns and read -8.58 % at tt on a
-copy of the extracted-core testmode run of revision f5a989e (note 59). The DC gain at code 1 misses the project's row gain_dc_code1 because
-the readouts draw about 30 nA of base current from each x whatever the
-code; a first base-current return into x was not taken (note 60).
+run against an AC fit of a biquad, one real pole and a delay
+(measure.lagfit). step_f0 at about -10 % is the row's true figure; the
+locked row records it as out of reach with three attempts, and the cut of
+the arrays to 232 units moved it from -9.57 % to -9.29 % at tt. The locked
+row names its three records as prose, where signoff reads each as the
+path of a record file, so signoff reports the row as an error that the
+pending list carries (signoff/pending). The DC gain at code 1 misses the
+project's row gain_dc_code1 because the readouts draw base current from
+each x whatever the code. A return of that base current met the row at
+every corner (-0.40 dB at worst on revision 6887596) but left a slow
+doublet in the passband that made the testmode reading refuse its AC fit
+in the CI of revision 1d83188, so it was taken out (failure log, notes 60
+and 62 to 64, 67).
 
-The model takes its state time constants, losses and the two delays
-inside the loop from a block bench of the loop's admittances with the
-extracted integrators (failure log, note 52). It reads f-3dB within
--0.14 % to +0.79 % of the transistors at codes 4, 12 and 31 at every
-corner, with Q 0.77 to 0.82. Its flicker corner, measured on the DAC's
-copy of I, is about 4, 11 and 30 kHz at codes 4, 12 and 31 at tt. The
-sweep of every code at every corner, `make model-sweep`, is recorded in
-`doc/model_sweep.md` from runs of revision 8d02e6c, whose model and
-circuit are those of 6d81df8. At code 1 it reads f-3dB 0.3 % above the
-transistors and DC gain 0.5 to 0.6 dB below them.
+The model reads f-3dB within -0.27 % to +1.07 % of the transistors at
+codes 4, 12 and 31 at every corner. The sweep of every code at every
+corner, `make model-sweep`, is recorded in `doc/model_sweep.md` from runs
+of revision 8d02e6c, before the 232-unit arrays and the flat X, and was
+not run again in this revision.
 
-The offset rows were also run once outside CI with 100 mismatch samples
-each at tt on the extracted core (`make offset100` on revision 73600fd, 200 runs, about 4,200 s
-of runs and 16 minutes on 8 cores). They read 402.8 nA at 3 sigma at
-code 12 and 350.7 nA at code 1, against 432.1 nA and 361.7 nA from the 30
-samples of CI.
+The offset rows were run once outside CI with 100 mismatch samples each at
+tt on the extracted core with PTAT X and the 232-unit arrays (revision
+8b652a0, `signoff sim ... offset --corner tt --samples 100`): 437.9 nA at
+code 12 and 380.5 nA at code 1, against 452.5 and 364.7 nA from its own
+30 samples. With the flat X, `make offset100` on revision 3c24d06 (200 runs, 6 minutes 41
+seconds on 8 cores) read 413.1 nA at code 12 and 337.2 nA at code 1,
+against 389.0 nA and 306.7 nA from the 30 samples of CI.
 
-Three planted faults were caught in the CI of a8ba363. The output-array fault moved
-gain_dc to -1.13 dB to -1.82 dB over the nine runs. The QFB mirror fault
-(I_LQ about 15 % low, which raises k, a parameter that the model takes from
-its tuning bench) moved f3db_c12 to 345.2 kHz at slow_cold. The logic
-fault (the divider released from the first synchroniser stage) gave 62
-failures on logic_bench. The fourth, in the layout, is in the core's
-configuration.
+Three planted faults were caught in the same CI. The output-array fault
+moved gain_dc past -1 dB, the QFB mirror fault (I_LQ about 15 % low, which
+raises k, a parameter that the model takes from its tuning bench) moved
+f3db_c12 below 384 kHz, and the logic fault (the divider released from the
+first synchroniser stage) failed logic_bench. The fourth, in the layout, is
+in the core's configuration.
 
 The drawn core has its own configuration, `signoff/virbiq_core.toml`. In
-the same run its LVS matched on both cells (0.267 and 0.187 mm2), the
-planted layout fault was caught, and DRC found one item, the kit's
-recommended limit of 4,000 npn13G2 emitters a chip (npn13G2.bR), which the
-integrators exceed with 4,864 and which is listed in `signoff/pending`
-(review log, finding D1). Its row f3db_c12 reads the bench core_ac, in
-which INT1 and INT2 alone (extracted, capacitance only) are driven at
-their ports by stand-ins for the input cell, the DAC, the bias block, QFB
-and OUT. It read 427.7 kHz at slow_cold, 468.3 kHz at tt and 517.1 kHz at
-fast_hot, within 0.4 % of the whole filter's ac bench at each corner. The
-core's configuration extracts the integrators itself, so its HBTs keep
-the kit's self-heating network, and each core_ac run passes a NaN warning
-of the temperature limiting before gmin stepping finds its operating
-point. That configuration ended SIGNOFF OPEN.
+the same run it ended SIGNOFF PASS: DRC clean with 3,968 emitters under
+the kit's 4,000 (npn13G2.bR), LVS matched on both cells (0.290 and
+0.195 mm2), the planted layout fault caught, and its row f3db_c12 on the
+bench core_ac met at every corner (436.0, 477.7 and 527.9 kHz at
+slow_cold, tt and fast_hot, within 1 % of the whole filter). Dummy rows are not drawn (core_dummies
+in `signoff/pending`).
 
-CI took 37 minutes on 8 cores, against the 30 minutes aimed at, which is
-listed in `signoff/pending` (bench_cpu). The following table gives the
-split of that run, read from the time stamps of its run folders.
+CI took 22 minutes (1,310 s) on 8 cores, within the 30 minutes aimed at. The
+following table gives the split of that run, read from the time stamps of
+its run folders.
 
 | Part | Wall time | Notes |
 |---|---|---|
-| Build, tests and `make pex` | 347 s | the extraction and match of INT1 take nearly all of it |
-| Match of the given extracted netlists | 304 s | signoff, before the first bench run |
-| Bench runs | 1,158 s | 7.8 runs at a time on average |
-| Planted faults | 438 s | each fault matches the extracted netlists again (about 300 s) |
+| Build, tests and `make pex` | 136 s | the two integrators extracted and matched side by side, the project tests beside them |
+| Match of the given extracted netlists | 145 s | signoff, INT1 then INT2, before the first bench run |
+| Bench runs | 775 s | 6,141 s of runs, 7.9 at a time on average |
+| Planted faults | 254 s | each fault matches the extracted netlists again, on 2 cores a fault |
 
-The core's configuration (extraction and LVS 334 s, DRC 25 s, three
-core_ac runs of 14 to 21 s, its fault 344 s) ran beside the whole filter's and ended after
-721 s. The bench runs took about 9,060 s in all, read as the wall time of
-each run: vce 1,989 s (6 runs, at most 453 s), testmode 1,678 s (at most
-569 s), offset 1,282 s (60 runs, at most 27 s), startup 1,071 s (at most
-376 s), model 597 s (9 runs, each with two ngspice runs side by side),
-recovery 594 s, ac 428 s (12 runs), tran 409 s, ratio 273 s, step 246 s,
-calwrong 193 s, noise 139 s, supply 91 s, flow 66 s, and sense and the
-logic bench 1 s each. No run took over 10 minutes there, but in the
-clean-clone CI of 1342994, with the same decks, the three testmode runs
-took 613 to 660 s each while eight runs shared the cores, against 450 to
-523 s alone (listed in `signoff/pending`, bench_cpu). The testmode run
-spends most of its time after the clock edges of the test logic (failure
-log, note 54).
+The core's configuration ran beside the whole filter's and ended after
+350 s. The bench runs, read as the wall time of each run, were: vce 1,496 s (6 runs, at most 345 s), testmode 1,142 s (at most
+400 s), offset 622 s (60 runs, at most 13 s), startup 598 s (at most
+228 s), recovery 378 s, model 365 s (9 runs), ac 360 s (12 runs), tran
+340 s, noise 229 s, ratio 220 s, calwrong 136 s, step 130 s, supply 69 s,
+flow 55 s, and sense and the logic bench under 1 s each.
+The longest run was testmode at tt, 400 s, under the 10 minutes a run. The budget of the bench runs is the
+figure of each bench above, which the next change must keep within the
+30 minutes; the vce row took about a third less CPU than the 1,989 s of
+revision a8ba363, not the third that was aimed at, because its time points
+sit at five supply, code and pd edges and not in its quiet time (failure
+log, note 61).
 
 ## 3 Tools
 

@@ -210,16 +210,14 @@ The model's worst case is code 31 at every corner (section 5). The DC
 gain's worst case is code 4 at every corner, and the peaking's is code
 31.
 
-The AC response at the typical corner is shown in the figure below. It
-was drawn on revision f825fd2, before the 232-unit arrays and the flat X,
-and was not drawn again; ``make ac`` draws the same plot from the current
-netlists into build/ac/.
+The AC response at the typical corner is shown in the figure below.
 
 .. figure:: virbiq_ac.png
 
-   AC response at tt, codes 1, 4, 12 and 31, extracted core, from
-   ``signoff sim signoff/virbiq.toml ac --corner tt --at code=1,4,12,31``
-   on revision f825fd2.
+   AC response at tt, codes 1, 4, 12 and 31, extracted core, from ``make
+   ac`` (``signoff sim signoff/virbiq.toml ac --corner tt``, then
+   ``python3 -m plots.ac``) on a fresh clone of revision 4f5ef6c, whose
+   circuit is that of 3c24d06.
 
 5 Tuning law
 ============

@@ -10,7 +10,7 @@ from pathlib import Path
 from plots import PlotError, data, figures
 
 # signoff names each run's folder after its corner and code
-FOLDER = re.compile(r"(?P<corner>\w+?)_code_(?P<code>\d+)\.0$")
+FOLDER = re.compile(r"(?P<corner>\w+?)_code_(?P<code>\d+)(\.0)?$")
 
 
 def responses(folder):
@@ -24,7 +24,7 @@ def responses(folder):
             continue
         found[match["corner"], int(match["code"])] = data.ac_response(run / "ac.dat")
     if not found:
-        raise PlotError(f"{folder}: no run folder of the form CORNER_code_N.0")
+        raise PlotError(f"{folder}: no run folder of the form CORNER_code_N")
     corners = {corner for corner, _ in found}
     if len(corners) > 1:
         raise PlotError(f"{folder}: runs of several corners ({', '.join(sorted(corners))})")

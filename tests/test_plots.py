@@ -88,9 +88,9 @@ def test_ac_response_garbled_fails():
         data.ac_response(CASES / "garbled.dat")
 
 
-def write_ac_runs(folder, codes, corner="tt"):
+def write_ac_runs(folder, codes, corner="tt", point=float):
     for code in codes:
-        run = folder / f"{corner}_code_{float(code)}"
+        run = folder / f"{corner}_code_{point(code)}"
         run.mkdir(parents=True)
         freq, h = lowpass_ac(f0=F0 * code / 12, points=40)
         write_ac(run / "ac.dat", freq, h)
@@ -103,6 +103,12 @@ def test_ac_runs_by_code(tmp_path):
     assert sorted(by_code) == [4, 12, 31]
     assert by_code[4]["f3db_khz"] == pytest.approx(F0 / 3e3, rel=5e-3)
     assert by_code[31]["f3db_khz"] == pytest.approx(F0 * 31 / 12e3, rel=5e-3)
+
+
+def test_ac_runs_named_by_row_or_sweep(tmp_path):
+    write_ac_runs(tmp_path / "ac", (4,), point=int)
+    write_ac_runs(tmp_path / "ac", (31,))
+    assert sorted(ac_plot.responses(tmp_path / "ac")[1]) == [4, 31]
 
 
 def test_ac_plot_written(tmp_path):

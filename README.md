@@ -187,7 +187,11 @@ failing item is listed in `signoff/pending`, which CI prints.
 
 Run the whole filter's response at the typical corner, its four codes side
 by side, and draw it into `build/ac/virbiq_ac.png` beside the printed
-figures (builds the logic netlist, the layout and the extraction first):
+figures (builds the logic netlist, the layout and the extraction first).
+On a fresh clone of revision 4f5ef6c it took 4 minutes 46 seconds on 8
+cores, most of it the extraction and signoff's match of INT1; that run's
+plot step refused the folders' names, which plots.ac now reads, and it
+exits 1 while gain_dc_code1 is missed:
 
     make ac
 

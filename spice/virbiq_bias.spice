@@ -58,7 +58,7 @@ XSDR  idref  holdh dr_c   vdd sg13_hv_pmos w=2u  l=0.5u ng=1 as=0.68p ad=0.68p p
 XNXP  pgx   gn    vss   vss sg13_hv_nmos w=4.45u l=10u  ng=1  as=1.51p  ad=1.51p  ps=9.58u  pd=9.58u   ; PTAT part, 2 uA, 37 % of X
 XPXQ  xqc   pg    vdd   vdd sg13_hv_pmos w=5u    l=10u  ng=1  as=1.7p   ad=1.7p   ps=10.68u pd=10.68u  ; 2.5 uA into QX, half a stacked 10 um pair
 XNXC  xqc   co2   xqk   vss sg13_hv_nmos w=16u   l=1u   ng=4  as=4.24p  ad=3.04p  ps=26.12u pd=17.52u  ; gate at VBE plus 0.33 V keeps the VCE of QX near 0.35 V
-XQX   xqk   xqb   vss   vss npn13G2      Nx=1   selft=0
+XQX   xqk   xqb   vss   vss npn13G2      Nx=1   selft=0                                                ; one junction, its VBE sets the flat part
 XNXF  pgx   xqc   xqb   vss sg13_hv_nmos w=4u    l=2u   ng=1  as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u   ; follower, carries VBE/R
 XRX   xqb   vss   vss       rppd         w=0.5u  l=38.2u b=9                                            ; 200 kOhm, 3.45 uA; rppd spreads 10 % against 25 % for rhigh
 XCX   xqc   vss             cap_cmim     w=26u   l=26u                                                  ; 1 pF, dominant pole of the loop
@@ -187,7 +187,7 @@ XNKM  xbad  xkn   vss   vss  sg13_hv_nmos w=2u    l=10u ng=1 as=0.68p  ad=0.68p 
 XPKA  xt_m  pg    vdd   vdd  sg13_hv_pmos w=2u    l=10u ng=1 as=0.68p  ad=0.68p  ps=4.68u pd=4.68u   ; 0.2 of the master, 0.5 uA
 XPKB  xbad  pg    xt_m  vdd  sg13_hv_pmos w=2u    l=10u ng=1 as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
 XPKD  xbad  pdhb  vdd   vdd  sg13_hv_pmos w=1u    l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; no floating gate in power-down
-XCKB  xbad  vdd               cap_cmim     w=26u   l=26u                                             ; 1 pF, see below
+XCKB  xbad  vdd               cap_cmim     w=26u   l=26u                                             ; 1 pF, holds ready until X has settled
 
 * ready buffer
 XRIN  rdyb  rdy   vss   vss  sg13_hv_nmos w=0.5u l=1u  ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; slow input, so a long gate

@@ -727,10 +727,13 @@ the run or row that covers it.
      - Fewer emitters (the match of INT1 falls with the square of its
        count), the two integrators extracted side by side with the
        project tests, vce, startup and recovery at a charge tolerance of
-       1e-15 (failure log, notes 61 and 67) and one clock edge less in
-       testmode. The clean-clone CI of revision 3c24d06 took 22 minutes
-       (1,310 s), the longest run 400 s.
-     - The README's CI split; signoff/pending (bench_cpu) while over.
+       1e-15 (failure log, notes 61 and 67), one clock edge less in
+       testmode, and the output-array fault aimed at function_typ, one
+       transient run at tt, in place of gain_dc's nine AC runs (caught at
+       -1.22 dB by ``signoff run --only faults`` on revision 9123d26 with
+       the new aim). The clean-clone CI of revision 3c24d06 took 22
+       minutes (1,310 s), the longest run 400 s.
+     - The README's CI split.
    * - C7
      - virbiq_dac wrote the same fifteen devices out for each of its nine
        copies of I.

@@ -132,7 +132,8 @@ seconds on 8 cores) read 413.1 nA at code 12 and 337.2 nA at code 1,
 against 389.0 nA and 306.7 nA from the 30 samples of CI.
 
 Three planted faults were caught in the same CI. The output-array fault
-moved gain_dc past -1 dB, the QFB mirror fault (I_LQ about 15 % low, which
+moved the full-scale passband gain at tt (function_typ, one transient run)
+to -1.22 dB, the QFB mirror fault (I_LQ about 15 % low, which
 raises k, a parameter that the model takes from its tuning bench) moved
 f3db_c12 below 384 kHz, and the logic fault (the divider released from the
 first synchroniser stage) failed logic_bench. The fourth, in the layout, is
@@ -163,12 +164,13 @@ The core's configuration ran beside the whole filter's and ended after
 228 s), recovery 378 s, model 365 s (9 runs), ac 360 s (12 runs), tran
 340 s, noise 229 s, ratio 220 s, calwrong 136 s, step 130 s, supply 69 s,
 flow 55 s, and sense and the logic bench under 1 s each.
-The longest run was testmode at tt, 400 s, under the 10 minutes a run. The budget of the bench runs is the
-figure of each bench above, which the next change must keep within the
-30 minutes; the vce row took about a third less CPU than the 1,989 s of
-revision a8ba363, not the third that was aimed at, because its time points
+The longest run was testmode at tt, 400 s, under the 10 minutes a run. The
+budget of the bench runs is the figure of each bench above, which the next
+change must keep within the 30 minutes. The vce row, which took 6,388 s of
+CPU in 27 runs on revision 605f3fb, takes 1,496 s in 6 runs, under the
+third (2,129 s) that the CI-time change aimed at; most of its time points
 sit at five supply, code and pd edges and not in its quiet time (failure
-log, note 61).
+log, note 61), so a further cut needs fewer edges, not coarser steps.
 
 ## 3 Tools
 
@@ -188,10 +190,11 @@ failing item is listed in `signoff/pending`, which CI prints.
 Run the whole filter's response at the typical corner, its four codes side
 by side, and draw it into `build/ac/virbiq_ac.png` beside the printed
 figures (builds the logic netlist, the layout and the extraction first).
-On a fresh clone of revision 4f5ef6c it took 4 minutes 46 seconds on 8
-cores, most of it the extraction and signoff's match of INT1; that run's
-plot step refused the folders' names, which plots.ac now reads, and it
-exits 1 while gain_dc_code1 is missed:
+On a fresh clone of revision 9123d26 it took 4 minutes 44 seconds on 8
+cores, most of it the extraction and signoff's match of INT1, and drew its
+plot; it exits non-zero while gain_dc_code1 is missed. Give make the
+Python that holds the packages of `requirements.txt`, as
+`PYTHON=venv/bin/python`:
 
     make ac
 

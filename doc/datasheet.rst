@@ -127,7 +127,9 @@ drives 1 kOhm and 1 pF at vdd/2, each test pad is loaded by 5 pF and
 ============================
 
 The figures of this section come from the clean-clone CI run of revision
-3c24d06 (``bash .ci/run``, exit 0, 22 minutes on 8 cores). Every bench
+3c24d06 (``bash .ci/run``, exit 0, 22 minutes on 8 cores); the CI of
+revision 332f80f, whose circuit is the same, read every figure of the spec
+check the same (exit 0, 21 minutes). Every bench
 there simulates the whole filter with INT1 and INT2 extracted from their
 drawn layout (capacitance only) and every other block as schematic with
 junction areas and estimated wire loads, which the tables call "extracted

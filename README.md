@@ -54,8 +54,10 @@ and `flow/` its script through the PDK's OpenROAD flow. The datasheet is
 ## 2 Results
 
 The following table gives the figures of the run `bash .ci/run` in a fresh
-clone of revision 3c24d06 with an empty HOME (started at 09:07 UTC on 8
-cores, 22 minutes in all, exit 0, 213 tests passed). Each figure is the worst over
+clone of revision 332f80f with an empty HOME (started at 11:12 UTC on 8
+cores, 21 minutes in all, exit 0, 214 tests passed); every figure of the
+spec check read the same as in the CI of revision 3c24d06, whose circuit
+it shares. Each figure is the worst over
 the corners that its row names. Every bench simulates the whole filter with
 INT1 and INT2 extracted from their drawn layout (capacitance only) and
 every other block as schematic, with junction areas and estimated wire
@@ -131,7 +133,7 @@ code 12 and 380.5 nA at code 1, against 452.5 and 364.7 nA from its own
 seconds on 8 cores) read 413.1 nA at code 12 and 337.2 nA at code 1,
 against 389.0 nA and 306.7 nA from the 30 samples of CI.
 
-Three planted faults were caught in the same CI. The output-array fault
+Three planted faults were caught in the CI of revision 332f80f. The output-array fault
 moved the full-scale passband gain at tt (function_typ, one transient run)
 to -1.22 dB, the QFB mirror fault (I_LQ about 15 % low, which
 raises k, a parameter that the model takes from its tuning bench) moved
@@ -147,27 +149,28 @@ bench core_ac met at every corner (436.0, 477.7 and 527.9 kHz at
 slow_cold, tt and fast_hot, within 1 % of the whole filter). Dummy rows are not drawn (core_dummies
 in `signoff/pending`).
 
-CI took 22 minutes (1,310 s) on 8 cores, within the 30 minutes aimed at. The
-following table gives the split of that run, read from the time stamps of
-its run folders.
+CI took 21 minutes (1,284 s) on 8 cores, within the 30 minutes aimed at. The
+following table gives the split of that run (revision 332f80f), read from
+the time stamps of its run folders.
 
 | Part | Wall time | Notes |
 |---|---|---|
-| Build, tests and `make pex` | 136 s | the two integrators extracted and matched side by side, the project tests beside them |
-| Match of the given extracted netlists | 145 s | signoff, INT1 then INT2, before the first bench run |
-| Bench runs | 775 s | 6,141 s of runs, 7.9 at a time on average |
-| Planted faults | 254 s | each fault matches the extracted netlists again, on 2 cores a fault |
+| Build, tests and `make pex` | 145 s | the two integrators extracted and matched side by side, the project tests beside them |
+| Match of the given extracted netlists | 153 s | signoff, INT1 then INT2, before the first bench run |
+| Bench runs | 756 s | 6,006 s of runs, 7.9 at a time on average |
+| Planted faults | 230 s | each fault matches the extracted netlists again, on 2 cores a fault, then runs its row: one transient run at tt, three AC runs, one logic run |
 
 The core's configuration ran beside the whole filter's and ended after
-350 s. The bench runs, read as the wall time of each run, were: vce 1,496 s (6 runs, at most 345 s), testmode 1,142 s (at most
-400 s), offset 622 s (60 runs, at most 13 s), startup 598 s (at most
-228 s), recovery 378 s, model 365 s (9 runs), ac 360 s (12 runs), tran
-340 s, noise 229 s, ratio 220 s, calwrong 136 s, step 130 s, supply 69 s,
-flow 55 s, and sense and the logic bench under 1 s each.
-The longest run was testmode at tt, 400 s, under the 10 minutes a run. The
-budget of the bench runs is the figure of each bench above, which the next
-change must keep within the 30 minutes. The vce row, which took 6,388 s of
-CPU in 27 runs on revision 605f3fb, takes 1,496 s in 6 runs, under the
+352 s. The bench runs, read as the wall time of each run, were: vce
+1,497 s (6 runs, at most 339 s), testmode 1,163 s (at most 397 s),
+startup 631 s (at most 237 s), offset 558 s (60 runs, at most 12 s),
+model 395 s (9 runs), recovery 373 s, ac 316 s (12 runs), tran 282 s,
+noise 208 s, ratio 177 s, step 142 s, calwrong 131 s, supply 75 s, flow
+57 s, and sense and the logic bench under 1 s each. The longest run was
+testmode at tt, 397 s, under the 10 minutes a run. The budget of the bench
+runs is the figure of each bench above, which the next change must keep
+within the 30 minutes. The vce row, which took 6,388 s of CPU in 27 runs
+on revision 605f3fb, takes 1,497 s in 6 runs, under the
 third (2,129 s) that the CI-time change aimed at; most of its time points
 sit at five supply, code and pd edges and not in its quiet time (failure
 log, note 61), so a further cut needs fewer edges, not coarser steps.

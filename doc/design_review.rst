@@ -730,9 +730,9 @@ the run or row that covers it.
        1e-15 (failure log, notes 61 and 67), one clock edge less in
        testmode, and the output-array fault aimed at function_typ, one
        transient run at tt, in place of gain_dc's nine AC runs (caught at
-       -1.22 dB by ``signoff run --only faults`` on revision 9123d26 with
-       the new aim). The clean-clone CI of revision 3c24d06 took 22
-       minutes (1,310 s), the longest run 400 s.
+       -1.22 dB, extracted core, by ``signoff run --only faults`` on
+       revision 9123d26 and in the CI of 332f80f). The clean-clone CI of
+       revision 332f80f took 21 minutes (1,284 s), the longest run 397 s.
      - The README's CI split.
    * - C7
      - virbiq_dac wrote the same fifteen devices out for each of its nine

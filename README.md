@@ -135,7 +135,7 @@ against 389.0 nA and 306.7 nA from the 30 samples of CI.
 
 Three planted faults were caught in the CI of revision 332f80f. The output-array fault
 moved the full-scale passband gain at tt (function_typ, one transient run)
-to -1.22 dB, the QFB mirror fault (I_LQ about 15 % low, which
+to -1.22 dB (extracted core), the QFB mirror fault (I_LQ about 15 % low, which
 raises k, a parameter that the model takes from its tuning bench) moved
 f3db_c12 below 384 kHz, and the logic fault (the divider released from the
 first synchroniser stage) failed logic_bench. The fourth, in the layout, is

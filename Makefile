@@ -114,6 +114,11 @@ crossings: logic layout pex
 		signoff sim crossings/virbiq_crossings.toml ac --corner $$corner || exit 1; \
 	done
 
+# Lag of each stage on the signal path at tt and code 12, outside CI, with
+# the bypass closed and open (failure log)
+nodephase: logic layout pex
+	signoff sim benches/virbiq_nodephase.toml nodephase --corner tt --out $(BUILD)/nodephase
+
 # Offset sensitivity at tt with mismatch off, one perturbation a run
 sens: logic
 	python3 sens/sens.py --jobs $(or $(JOBS),2)

@@ -12,8 +12,10 @@ import pya
 
 MIM_X         = "69u"    # side of a square unit on x, INT1, which also carries INT2's readout
 MIM_Y         = "71u"    # on y, INT2, whose arrays and wiring are 0.3 pF lighter
-CASCODE_W     = "2u"
+CASCODE_W     = "2u"     # tuning cascodes at vct
 CASCODE_L     = "1u"
+FAST_W        = "20u"    # readout cascodes at vco, weak inversion at 6 uA
+FAST_NG       = 4
 MIRROR_W      = "4u"
 MIRROR_L      = "2u"
 MIRROR_NG     = 1
@@ -124,23 +126,39 @@ class Core:
     # MOS devices and substrate ties
     # -------------------------------------------------------------------------
 
-    def nmos(self, x, y, drain, gate, source):
-        device = self.pcell("nmosHV", {"w": CASCODE_W, "l": CASCODE_L, "ng": "1"})
+    def nmos(self, x, y, drain, gate, source, width=CASCODE_W, length=CASCODE_L, fingers=1):
+        """Returns the right edge of the device."""
+        device = self.pcell("nmosHV", {"w": width, "l": length, "ng": str(fingers)})
         self.place(device, x, y)
-        width = microns(CASCODE_W)
-        length = microns(CASCODE_L)
+        finger = microns(width) / fingers
+        length = microns(length)
+        step = length + 0.38
+        strips = [x + 0.15 + k * step for k in range(fingers + 1)]
         gate_x = x + 0.34 + length / 2
-        self.box("GatPoly", x + 0.34, y - 0.9, x + 0.34 + length, y - 0.18)
-        self.stack("GatPoly", "Metal1", gate_x, y - 0.7)
-        self.box("Metal1", gate_x - 0.3, y - 0.8, gate_x + 0.3, y - 0.6)
-        self.stack("Metal1", "Metal3", gate_x, y - 0.7)
-        self.box("Metal2", gate_x - 0.4, y - 0.8, gate_x + 0.4, y - 0.6)
-        self.bus(gate, gate_x, y - 0.9)
-        for net, strip in ((source, x + 0.15), (drain, x + length + 0.53)):
-            self.stack("Metal1", "Metal3", strip, y + width / 2)
-            self.box("Metal2", strip - 0.145, y + width / 2 - 0.4, strip + 0.145, y + width / 2 + 0.4)
-            self.bus(net, strip, y + width / 2 - 0.2)
+        if fingers == 1:
+            self.box("GatPoly", x + 0.34, y - 0.9, x + 0.34 + length, y - 0.18)
+            self.stack("GatPoly", "Metal1", gate_x, y - 0.7)
+            self.box("Metal1", gate_x - 0.3, y - 0.8, gate_x + 0.3, y - 0.6)
+            self.stack("Metal1", "Metal3", gate_x, y - 0.7)
+            self.box("Metal2", gate_x - 0.4, y - 0.8, gate_x + 0.4, y - 0.6)
+            self.bus(gate, gate_x, y - 0.9)
+        else:
+            # gates joined below the device, as in pmos
+            for k in range(fingers):
+                gate_left = x + 0.34 + k * step
+                self.box("GatPoly", gate_left, y - 1.2, gate_left + length, y - 0.18)
+                self.stack("GatPoly", "Metal1", gate_left + length / 2, y - 1.0)
+            self.box("Metal1", gate_x - 0.3, y - 1.1, x + 0.34 + (fingers - 1) * step + length / 2 + 0.3, y - 0.9)
+            self.stack("Metal1", "Metal3", gate_x, y - 1.0)
+            self.box("Metal2", gate_x - 0.4, y - 1.1, gate_x + 0.4, y - 0.9)
+            self.bus(gate, gate_x, y - 1.2)
+        for k, strip in enumerate(strips):
+            net = source if k % 2 == 0 else drain
+            self.stack("Metal1", "Metal3", strip, y + finger / 2)
+            self.box("Metal2", strip - 0.145, y + finger / 2 - 0.4, strip + 0.145, y + finger / 2 + 0.4)
+            self.bus(net, strip, y + finger / 2 - 0.2)
         self.ptap(x - 3.0, y)
+        return strips[-1] + 0.5
 
     def ptap(self, x, y):
         tap = self.pcell("ptap1", {"w": "1u", "l": "1u"})
@@ -308,10 +326,11 @@ def int2(layout):
     x = 0.0
     for pair, rows, left, right in arrays:
         x = core.array(x + 3.35, 3.33, centroid(pair, rows), left, right) + BLOCK_GAP
-    for k, (drain, gate, source) in enumerate((("fcp", "vco", "crp"), ("fcn", "vco", "crn"),
-                                               ("vdd", "vct", "csp"), ("vdd", "vct", "csn"))):
-        core.nmos(x + 4.0 + k * 8.0, 10.0, drain, gate, source)
-    x += 36.0
+    for drain, source in (("fcp", "crp"), ("fcn", "crn")):
+        x = core.nmos(x + 4.0, 10.0, drain, "vco", source, FAST_W, CASCODE_L, FAST_NG) + 1.0
+    for k, (drain, source) in enumerate((("vdd", "csp"), ("vdd", "csn"))):
+        core.nmos(x + 4.0 + k * 8.0, 10.0, drain, "vct", source)
+    x += 20.0
     for drain, gate in (("fcp", "fcp"), ("xrp", "fcp"), ("fcn", "fcn"), ("xrn", "fcn")):
         x = core.pmos(x, 10.0, drain, gate, "vdd")
     x += BLOCK_GAP

@@ -115,7 +115,7 @@ XSFB vpre  ready  fb_c  vdd sg13_hv_pmos w=4u  l=0.5u ng=1  as=1.36p ad=1.36p ps
 * The stack keeps its current in hold and only the switch to vco opens.
 * A stack that lost its current at each step into hold stopped the
 * transient with a time step too small at fast_hot.
-XNCO vcs vcs co2 vss sg13_hv_nmos w=2u   l=1u    ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; same as core cascode
+XNCO vcs vcs co2 vss sg13_hv_nmos w=20u  l=1u    ng=4 as=5.3p  ad=3.8p  ps=32.12u pd=21.52u ; same as the vco cascodes, so their VCE holds
 XSCO vco holdh vcs vdd sg13_hv_pmos w=1u l=0.5u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; carries no current, VSG near 2 V
 XRCO co2 co1 vss     rppd         w=0.5u l=25.5u b=4                                       ; 67 kOhm, 0.33 V at 5 uA
 XQCO co1 co1 vss vss npn13G2      Nx=1   selft=0

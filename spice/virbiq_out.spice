@@ -26,8 +26,8 @@ xon_6    con   yn    vss   vss   virbiq_q32
 xon_7    con   yn    vss   vss   virbiq_q32
 xon_8    con   yn    vss   vss   virbiq_q32
 xon_9    con   yn    vss   vss   virbiq_q32
-xmcop   tp    vco   cop   vss   sg13_hv_nmos  w=2u l=1u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u   $ output cascode, VCE about 0.4 V above VBE
-xmcon   tn    vco   con   vss   sg13_hv_nmos  w=2u l=1u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u   $ output cascode, VCE about 0.4 V above VBE
+xmcop   tp    vco   cop   vss   sg13_hv_nmos  w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u   $ output cascode in weak inversion: cop's pole near 7 ns, not 14
+xmcon   tn    vco   con   vss   sg13_hv_nmos  w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u   $ output cascode in weak inversion: cop's pole near 7 ns, not 14
 
 * test resistors
 xrtp   outp  tp    vss   rppd  w=1u l=7.5u b=0     $ 2 kOhm, pad pole with 1 kOhm and 5 pF at 10.6 MHz

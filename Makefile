@@ -11,7 +11,7 @@ CELLS    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.
 NETLIST  := $(BUILD)/logic/virbiq_testctl.spice
 GATES    := $(BUILD)/logic/virbiq_testctl.v
 
-.PHONY: all logic logic-bench flow layout pex core-png test ac vce offset100 crossings sens model-sweep clean
+.PHONY: all logic logic-bench flow layout pex core-png test ac vce offset100 crossings nodephase sens model-sweep clean
 
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

@@ -11,7 +11,7 @@ CELLS    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.
 NETLIST  := $(BUILD)/logic/virbiq_testctl.spice
 GATES    := $(BUILD)/logic/virbiq_testctl.v
 
-.PHONY: all logic logic-bench flow layout pex core-png test ac vce offset100 crossings nodephase sens model-sweep clean
+.PHONY: all logic logic-bench flow layout pex core-png test ac vce offset100 crossings nodephase xbias sens model-sweep clean
 
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -118,6 +118,13 @@ crossings: logic layout pex
 # the bypass closed and open (failure log)
 nodephase: logic layout pex
 	signoff sim benches/virbiq_nodephase.toml nodephase --corner tt --out $(BUILD)/nodephase
+
+# Class-A bias X over the resistor and HBT corners at -20, 27 and 85 C,
+# outside CI (datasheet, electrical characteristics)
+XCORNERS := $(shell sed -n 's/^name *= *"\(x_[a-z_]*\)"/\1/p' benches/virbiq_xbias.toml | paste -sd,)
+
+xbias: logic layout pex
+	signoff sim benches/virbiq_xbias.toml xbias --corner $(XCORNERS) --out $(BUILD)/xbias
 
 # Offset sensitivity at tt with mismatch off, one perturbation a run
 sens: logic

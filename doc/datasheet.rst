@@ -212,6 +212,60 @@ The model's worst case is code 31 at every corner (section 5). The DC
 gain's worst case is code 4 at every corner, and the peaking's is code
 31.
 
+The class-A bias X is flat with temperature: a PTAT part from iref and a
+part from VBE over a kit rppd resistor. Its spread over the resistor and
+HBT corners is given in the following table, read at the operating point
+of the whole filter at code 12 with MOS at tt (``make xbias``, outside CI,
+on the circuit of revision 404116b, extracted core). Each half's source
+reads within 0.02 % of the master. At -20 C with MOS at ss and 3.0 V, the
+least X of the bias cell alone, the filter reads 5.078 uA, against the
+5.06 uA that the PTAT X gave at -20 C, the floor that the flat bias is set
+to keep.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Resistor, HBT corner
+     - -20 C
+     - 27 C
+     - 85 C
+   * - typ, typ
+     - 5.457 uA
+     - 5.438 uA
+     - 5.400 uA
+   * - wcs, wcs
+     - 5.144 uA
+     -
+     -
+   * - wcs, typ
+     - 5.111 uA
+     -
+     -
+   * - wcs, bcs
+     - 5.087 uA
+     -
+     - 5.084 uA
+   * - typ, wcs
+     - 5.492 uA
+     -
+     -
+   * - typ, bcs
+     - 5.430 uA
+     -
+     -
+   * - bcs, wcs
+     - 5.918 uA
+     -
+     - 5.800 uA
+   * - bcs, typ
+     - 5.879 uA
+     -
+     -
+   * - bcs, bcs
+     - 5.849 uA
+     -
+     -
+
 The AC response at the typical corner is shown in the figure below.
 
 .. figure:: virbiq_ac.png

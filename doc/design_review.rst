@@ -676,8 +676,8 @@ the first is built.
      - 3,296
      - 4,910
      - Peaking at code 31 and noise at fast_hot rose when this was last
-       tried with a slow cascode (failure log, note 30); needs the fast
-       cascodes of finding L3 first.
+       tried with a slow cascode (failure log, note 30); not run again
+       with the fast cascodes of finding L3 (failure log, note 69).
    * - LOG and OUT at 232 units
      - 3,968
      - 5,470
@@ -754,9 +754,13 @@ the run or row that covers it.
      - The lag budget of the failure log leaves out the forward path from
        x into INT2's source.
      - serious
-     - Open. The node-phase run (crp, fcp, xr, gx and the pad with the
-       bypass open and closed) was not run in this revision.
-     - step_f0, listed in signoff/pending.
+     - The node-phase run (``make nodephase``, tt, code 12, extracted
+       core) puts the path from x to gx at 43.6 ns with the slow cascodes
+       and 34.6 ns with the fast ones; the loop bench's 59.1 ns also holds
+       17.7 ns of INT1's follower drawn through the gy level shift, so both
+       readings stand for their own quantity (failure log, note 68, whose
+       table replaces the budget of note 47).
+     - step_f0, listed in signoff/pending; the node table.
    * - L2
      - Halving the lag outside the loop does not reach 5 %.
      - serious
@@ -767,13 +771,20 @@ the run or row that covers it.
      - The output cascodes and the second readout's cascodes run in
        strong inversion, about 17 ns of lag each.
      - serious
-     - Open. Not resized in this revision.
+     - The four cascodes at vco and their replica at 20 um/1 um in four
+       fingers, in weak inversion: crp's lag from 19.2 to 9.5 ns, cop's
+       from 18.1 to 9.8 ns, step_f0 -8.39 % at tt against -9.29 %, peaking
+       at fast_hot and code 31 0.34 dB against 0.51 dB, vce_max 1.253 V
+       (failure log, note 69, the row's fourth record).
      - step_f0, peaking, vce_max.
    * - L4
      - The test pad's lag differs between the step (R_T in series) and the
        AC fit (bypass closed).
      - minor
-     - Open. R_T stays at 2 kOhm in this revision.
+     - R_T stays at 2 kOhm: the pad lags 15.5 ns with the bypass open and
+       8.7 ns closed; at 0.5 kOhm step_f0 read -7.99 % at tt against
+       -8.39 %, 0.4 points for half the tester's signal (failure log,
+       note 69).
      - step_f0.
    * - L5
      - The drawn core can pass 4,000 emitters at 232 units a junction.
@@ -794,7 +805,10 @@ the run or row that covers it.
      - serious
      - X is a PTAT part plus VBE over 200 kOhm of rppd: 5.44 uA at tt in
        the filter, 5.10 uA at -20 C at the worst corner of the bias cell
-       alone (failure log, note 65).
+       alone (failure log, note 65), and 5.078 uA at that corner in the
+       whole filter (``make xbias`` on the circuit of revision 404116b;
+       the spread over the resistor and HBT corners is in the datasheet,
+       section 4).
      - function at slow_cold; noise at fast_hot; offset rows.
    * - F5
      - A VBE over R reference has a zero-current state, and ready watched

@@ -662,7 +662,9 @@ Inside the loop the x replica lags x by 34.6 ns. No single stage carries
 enough to close the row; the largest that a change can reach is the
 collector node, where a regulated output cascode would take most of its
 16.7 ns. That change was not run; it touches the output's hold and VCE,
-and step_f0 stays in signoff/pending with two design changes run.
+and step_f0 stays in signoff/pending with two design changes run. This
+budget left out the forward path from x into INT2's source; the node table
+of note 68 replaces it.
 
 48 The gate netlist reads X in Icarus 12
 ========================================
@@ -993,3 +995,163 @@ at 7.45 us, during the supply ramp, again in QX. QX's collector and base
 carried no wire load at all; with 20 fF on each, as on the other bias
 nodes, a copy of that run's deck read vce_max 1.303 V at tt. startup and
 recovery passed at every corner at 1e-15 and keep it.
+
+68 The lag, node by node
+========================
+
+Findings L1 and L4 of the review log asked where the excess lag of the
+step sits: the review's arithmetic put the forward path from x into INT2's
+source at 30 to 35 ns, the model's loop bench at 70.6 ns (note 52). The
+node-phase deck (benches/nodephase.sp, ``make nodephase``, outside CI)
+drives the whole filter as the ac bench does, at tt and code 12 with the
+extracted core, and reads the lag of each stage as the phase of its node
+against the node before it over 2 pi f, averaged from 10 to 40 kHz. It was
+run on revision f32bba8 (the slow cascodes) and on the fast cascodes of
+note 69 (revision 404116b). The table below, in ns, replaces the budget of
+note 47.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Read against
+     - f32bba8
+     - 404116b
+   * - Input node, inp
+     - input current
+     - 24.5
+     - 24.5
+   * - INT1's u level shift, gu
+     - inp
+     - 14.1
+     - 14.1
+   * - Second readout's collector, crp
+     - x
+     - 19.2
+     - 9.5
+   * - Replica mirror's diode, fcp
+     - crp
+     - 9.5
+     - 10.3
+   * - Replica, xr
+     - fcp
+     - 8.9
+     - 8.9
+   * - INT2's level shift, gx
+     - xr
+     - 5.9
+     - 5.9
+   * - Forward path, x to gx
+     - x
+     - 43.6
+     - 34.6
+   * - INT1's y level shift, gy (in the loop)
+     - y
+     - 41.6
+     - 41.5
+   * - Output collector, cop
+     - y
+     - 18.1
+     - 9.8
+   * - Test pad, tp, bypass closed
+     - cop
+     - 8.6
+     - 8.7
+   * - Test pad, tp, bypass open
+     - cop
+     - 15.4
+     - 15.5
+   * - Output current, bypass closed
+     - y
+     - 27.1
+     - 18.9
+
+Near f0 (316 to 447 kHz) the same run on 404116b reads 28.1 ns at the
+input node, 21.0 ns at gu and 36.9 ns from x to gx; the other stages move
+by under 1.6 ns. Outside the loop the step sees 24.5 + 14.1 ns before x
+and 9.8 + 15.5 ns after y, 63.9 ns, and the AC fit 57.5 ns to the output
+current, against 72.1 and 65.7 ns on f32bba8.
+
+The two figures for the forward path measure different things. A copy of
+the model bench's loop deck at tt and code 12 on 404116b, with 0 V probes
+added on the emitters of INT2's source arrays and of INT1's gy level shift
+(run outside CI and not kept), read the admittance from x into y at
+59.1 ns: 42.6 ns from x to gx; -1.2 ns in the source arrays, whose
+emitter current leads gx; and 17.7 ns from INT1's follower, whose 232
+units' base charge follows x and is drawn out of y through the gy level
+shift (the current left over after the source and gy arrays is under 4 %
+of it). The 8 ns between 42.6 ns there and 34.6 ns in the whole filter was
+not traced; with y held at AC ground the source's base charge is no
+longer shared with y, which is the likely cause. The review's 30 to
+35 ns was low: the whole filter read 43.6 ns to gx with the slow
+cascodes, 19.2 ns of it at crp where the review took 14 to 17. The loop
+bench's figure is right for the loop, which the model needs, but is not
+the lag of the forward path alone.
+
+69 Fourth attempt on step_f0: the fast cascodes
+===============================================
+
+Finding L3 of the review log: the output cascodes (xmcop, xmcon) and the
+second readout's cascodes (xmcrp, xmcrn) ran in strong inversion at W/L
+2 um/1 um and about 6 uA, so the collector nodes behind them lagged by
+about 18 ns each (note 68). A single-device run at tt (0.83 pF at the
+source, 6 uA, gate at 2.11 V, outside CI) read that node's time constant
+at 14.2 ns for 2 um/1 um, 8.2 ns at 10 um, 6.7 ns at 20 um and 5.7 ns at
+40 um, and 5.1 ns at 20 um/0.45 um. All four cascodes are now 20 um/1 um
+in four fingers of 5 um: 40 um would give 1 ns more for twice the drain
+capacitance on fcp and tp, and 1 um keeps the gate contact of the drawn
+device clear of its strips, as on the tuning cascodes. The vco replica
+(XNCO) takes the same size, so that vco falls with the cascodes' VGS and
+the arrays' VCE holds.
+
+``signoff sim`` on the circuit of revision 404116b read, against the CI of
+f32bba8:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row or figure
+     - f32bba8 (CI)
+     - 404116b
+   * - step_f0 at tt, slow_cold, fast_hot
+     - -9.29, -8.71, -10.10 %
+     - -8.39, -7.94, -9.16 %
+   * - Fitted pole and delay at tt
+     - 73.5 and 77.2 ns
+     - 73.4 and 62.3 ns
+   * - Fitted f0 and Q at tt
+     - 428.1 kHz, 0.825
+     - 442.5 kHz, 0.815
+   * - f3db_c12 at slow_cold, tt, fast_hot
+     - 434.2, 479.4, 533.1 kHz
+     - 445.7, 490.7, 544.6 kHz
+   * - peaking, worst (fast_hot, code 31)
+     - 0.51 dB
+     - 0.34 dB
+   * - noise at fast_hot
+     - 7.81 nA
+     - 7.85 nA
+   * - thd at tt (slow_cold, outside the row)
+     - -56.5 (-54.5) dBc
+     - -56.6 (-54.6) dBc
+   * - vce_max, worst
+     - 1.337 V
+     - 1.253 V
+
+The node-phase run took 9.7 ns off crp and 8.3 ns off cop, 18 ns in all,
+within the 17 to 24 ns that the review expected, and the fitted delay fell
+by 15 ns. step_gain, function, startup and recovery_code0 stay met at the
+three corners, and model_f3db at tt (-0.55 % at code 31, the only corner
+run before CI).
+
+The test pad (finding L4) lags by 15.5 ns with the bypass open, in the
+step, and by 8.7 ns with it closed, in the AC fit. A copy with R_T at
+0.5 kOhm (rppd 1.8 um long; R_path 1,532 Ohm against 2,997 Ohm, run
+outside CI) read step_f0 -7.99 % at tt against -8.39 %: 0.4 points, for
+half the tester's signal, on a row that needs about 3.4 more. R_T stays at
+2 kOhm.
+
+step_f0 stays in signoff/pending with four recorded attempts (notes 24,
+59 and this one; note 24 holds two). What is left outside the loop is the
+input node and INT1's u level shift (38.6 ns, array capacitance at X and I
+with the source's 2 pF) and the test pad, none of which a cascode sets.

@@ -78,7 +78,7 @@ xwct   vct   0     cparasitic  c=10f
 
 * vco, 0.5 I_REF through the same device, 67 kOhm and a diode
 bvcs   vdd   vcs   i = {0.5*iref}*(temper+273.15)/300.15
-xnco   vcs   vcs   co2   0     sg13_hv_nmos  w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ same as core cascode
+xnco   vcs   vcs   co2   0     sg13_hv_nmos  w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ same as the vco cascodes
 xrco   co2   co1   0     rppd  w=0.5u l=25.5u b=4                                                 $ 67 kOhm, 0.33 V at 5 uA
 xqco   co1   co1   0     0     npn13G2  Nx=1 selft=0
 xsco   vco   0     vcs   vdd   sg13_hv_pmos  w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ hold switch, on
@@ -104,8 +104,8 @@ xdmn   yn    qb    0     0     npn13G2  Nx=1 selft=0 m=64
 vnext  next  0     {vdd/2}
 xop    cop   yp    0     0     npn13G2  Nx=1 selft=0 m=288                                        $ base current and capacitance of OUT
 xon    con   yn    0     0     npn13G2  Nx=1 selft=0 m=288
-xmcop  next  vco   cop   0     sg13_hv_nmos  w=2u l=1u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u   $ sets VCE of OUT, so its Early current
-xmcon  next  vco   con   0     sg13_hv_nmos  w=2u l=1u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
+xmcop  next  vco   cop   0     sg13_hv_nmos  w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ sets VCE of OUT, so its Early current
+xmcon  next  vco   con   0     sg13_hv_nmos  w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 
 * ----------------------------------------------------------------------------
 * Integrators
@@ -115,6 +115,15 @@ xmcon  next  vco   con   0     sg13_hv_nmos  w=2u l=1u ng=1 as=0.96p ad=0.96p ps
 * level-shift feeds are left out, since each adds only a few fF.
 xint1  vdd   0     inp   inn   xp    xn    yp    yn    gup   gun   gyp   gyn   vct   virbiq_int1
 xint2  vdd   0     xp    xn    yp    yn    gxp   gxn   xrp   xrn   vct   vco   virbiq_int2
+
+* Start values from the whole filter's settled operating point at tt and
+* code 12 (benches/settled.inc). Without them the operating point at tt
+* failed in gmin stepping once the vco cascodes were 20 um wide.
+.nodeset v(inp)=0.560 v(inn)=0.560 v(xp)=0.571 v(xn)=0.571 v(yp)=0.559 v(yn)=0.559
++ v(gup)=1.105 v(gun)=1.105 v(gyp)=1.104 v(gyn)=1.104 v(gxp)=1.150 v(gxn)=1.150
++ v(xrp)=0.571 v(xrn)=0.571 v(vct)=2.437 v(vco)=1.945 v(vcs)=1.945 v(cop)=1.042 v(con)=1.042
++ v(xint1.kp)=0.534 v(xint1.kn)=0.534 v(xint2.crp)=1.036 v(xint2.crn)=1.036
++ v(xint2.fcp)=2.172 v(xint2.fcn)=2.172
 
 .control
 set num_threads=1

@@ -23,13 +23,13 @@ xi     0  unit_probe  jd={density_tune}
 xx     0  unit_probe  jd={density_bias}
 xk     0  unit_probe  jd={density_state}
 
-* cascodes and the replica mirror at their currents
+* cascodes at vco and the replica mirror at their currents
 .subckt mos_probe ref params: id=1u
 iref   vdd   g     {id}
 vdd    vdd   0     3
-xmd    g     g     0     0     sg13_hv_nmos w=2u l=1u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
+xmd    g     g     0     0     sg13_hv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 vsrc   s     0     dc 0  ac 0
-xmm    vdd   g     s     0     sg13_hv_nmos w=2u l=1u ng=1 as=0.96p ad=0.96p ps=4.96u pd=4.96u
+xmm    vdd   g     s     0     sg13_hv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 isnk   pp    0     {id}
 cbig   pp    pa    1
 vp     pa    0     dc 0  ac 0

@@ -127,9 +127,8 @@ drives 1 kOhm and 1 pF at vdd/2, each test pad is loaded by 5 pF and
 ============================
 
 The figures of this section come from the clean-clone CI run of revision
-3c24d06 (``bash .ci/run``, exit 0, 22 minutes on 8 cores); the CI of
-revision 332f80f, whose circuit is the same, read every figure of the spec
-check the same (exit 0, 21 minutes). Every bench
+752716a (``bash .ci/run``, exit 0, 25 minutes on 8 cores), the first with
+the fast cascodes. Every bench
 there simulates the whole filter with INT1 and INT2 extracted from their
 drawn layout (capacitance only) and every other block as schematic with
 junction areas and estimated wire loads, which the tables call "extracted
@@ -156,37 +155,37 @@ x does not scale with the tuning current (section 5).
      - -1 to 1 dB
      - -0.26 dB
      - -0.19 dB
-     - -0.13 dB
+     - -0.12 dB
    * - f-3dB at code 12
      - 384 to 576 kHz
-     - 434.2 kHz
-     - 479.4 kHz
-     - 533.1 kHz
+     - 445.7 kHz
+     - 490.7 kHz
+     - 544.6 kHz
    * - f-3dB at code 31 over code 4
      - at least 6.5
-     - 7.38
-     - 7.36
-     - 7.33
+     - 7.31
+     - 7.30
+     - 7.28
    * - DC gain, worst of codes 4, 12 and 31
      - -1 to 1 dB
-     - -0.67 dB
-     - -0.49 dB
-     - -0.33 dB
+     - -0.66 dB
+     - -0.48 dB
+     - -0.32 dB
    * - DC gain at code 1 (the project's own row, not met)
      - -1 to 1 dB
-     - -2.47 dB
-     - -1.82 dB
-     - -1.25 dB
+     - -2.45 dB
+     - -1.80 dB
+     - -1.21 dB
    * - Passband peaking, worst of codes 4, 12 and 31
      - at most 1 dB
-     - 0.26 dB
-     - 0.35 dB
-     - 0.51 dB
+     - 0.19 dB
+     - 0.23 dB
+     - 0.34 dB
    * - Input-referred noise, code 12, 1 kHz to 1 MHz
      - at most 10 nA
-     - 7.31 nA
-     - 7.57 nA
-     - 7.81 nA
+     - 7.38 nA
+     - 7.62 nA
+     - 7.85 nA
    * - Supply current, code 31, 3.3 V
      - at most 250 uA
      -
@@ -195,22 +194,26 @@ x does not scale with the tuning current (section 5).
    * - THD, 8 uA peak, 20 kHz, code 12 (stretch)
      - at most -50 dBc
      -
-     - -56.5 dBc
+     - -56.6 dBc
      -
    * - Ringing 10 us to 20 us after a step, code 31
      - at most 40 nA
      - 0.002 nA
-     - 0.004 nA
-     - 0.002 nA
+     - 0.003 nA
+     - 0.003 nA
    * - Model f-3dB less transistor f-3dB, worst of codes 4, 12 and 31
      - -3 to 3 %
-     - -0.20 %
-     - +0.51 %
-     - +1.07 %
+     - -0.29 %
+     - -0.18 %
+     - +0.64 %
 
-The model's worst case is code 31 at every corner (section 5). The DC
-gain's worst case is code 4 at every corner, and the peaking's is code
-31.
+The model row comes from ``signoff sim signoff/virbiq.toml model`` at the
+three corners on revision bcf819a, after that CI, whose model bench still
+stood in for the vco cascodes at their old size (failure log, note 70).
+Its worst case is code 12 at slow_cold and tt and code 31 at fast_hot
+(section 5). The DC gain's worst case is code 4 at every corner,
+and the peaking's is code 12 at slow_cold and tt and code 31 at
+fast_hot.
 
 The class-A bias X is flat with temperature: a PTAT part from iref and a
 part from VBE over a kit rppd resistor. Its spread over the resistor and
@@ -270,10 +273,9 @@ The AC response at the typical corner is shown in the figure below.
 
 .. figure:: virbiq_ac.png
 
-   AC response at tt, codes 1, 4, 12 and 31, extracted core, from ``make
-   ac`` (``signoff sim signoff/virbiq.toml ac --corner tt``, then
-   ``python3 -m plots.ac``) on a fresh clone of revision 4f5ef6c, whose
-   circuit is that of 3c24d06.
+   AC response at tt, codes 1, 4, 12 and 31, extracted core, from the ac
+   runs at tt of the clean-clone CI of revision 752716a, drawn by
+   plots.figures.
 
 5 Tuning law
 ============
@@ -341,10 +343,11 @@ corner and code to four block benches. The loop bench drives each state
 node of the extracted integrators in turn and gives the state time
 constants, the losses and the two delays, and the flicker bench gives the
 1/f corner of the DAC's copy of I (about 4, 11 and 30 kHz at codes 4, 12
-and 31 at tt). The model agrees with the transistors within -0.27 % to
-+1.07 % on f-3dB at codes 4, 12 and 31 at every corner in the CI of
-revision 3c24d06 (-0.14 % to +0.79 %, with its Q at 0.77 to 0.82, in the CI
-of revision a8ba363). In the sweep of revision 8d02e6c, made before the
+and 31 at tt). The model agrees with the transistors within -0.29 % to
++0.64 % on f-3dB at codes 4, 12 and 31 at every corner on revision
+bcf819a (-0.27 % to +1.07 % in the CI of revision 3c24d06, before the
+fast cascodes, and -0.14 % to +0.79 %, with its Q at 0.77 to 0.82, in
+the CI of revision a8ba363). In the sweep of revision 8d02e6c, made before the
 232-unit arrays and the flat X, it read f-3dB at code 1 0.3 % above the
 transistors and its DC gain 0.5 to 0.6 dB below theirs.
 
@@ -365,23 +368,24 @@ The noise bench runs .noise on the whole filter and senses the output
 currents through noiseless elements, so the next stage's input resistance
 adds nothing. The output spectrum is integrated from 1 kHz to 1 MHz and
 divided by the DC gain. The worst corner is fast_hot, where the figure is
-7.81 nA rms against the specification's 10 nA in the CI of revision 3c24d06,
-with X flat at 5.71 uA there (9.16 nA with PTAT X in the CI of revision
-a8ba363, and in the run of the figure below on revision f825fd2). The
-output sensing itself adds 0.016 nA at fast_hot in the CI of 3c24d06.
+7.85 nA rms against the specification's 10 nA in the CI of revision
+752716a, the run of the figure below (7.81 nA before the fast cascodes in
+the CI of revision 3c24d06, with X flat at 5.71 uA there, and 9.16 nA with
+PTAT X in the CI of revision a8ba363). The output sensing itself adds
+0.016 nA at fast_hot in the CI of 752716a.
 
 .. figure:: virbiq_noise.png
 
-   Output noise density at fast_hot, code 12, extracted core, from
-   ``signoff sim signoff/virbiq.toml noise --corner fast_hot --at code=12``
-   on revision f825fd2.
+   Output noise density at fast_hot, code 12, extracted core, from the
+   noise run at fast_hot of the clean-clone CI of revision 752716a, drawn
+   by plots.figures.
 
 7 Offset
 ========
 
 The differential output offset is untrimmed. It is judged on 30 fixed-seed
 mismatch samples at tt, as 3 sigma about the mean. The figures of the CI of
-revision 3c24d06 are given in the following table. Each sample averages the
+revision 752716a are given in the following table. Each sample averages the
 output from 2 us to 4 us of a transient that starts from its own operating
 point.
 
@@ -395,16 +399,19 @@ point.
      - Source
    * - Offset, code 12
      - -500 to 500 nA
-     - 389.0 nA
+     - 339.4 nA
      - extracted core
    * - Offset, code 1
      - -500 to 500 nA
-     - 306.7 nA
+     - 309.3 nA
      - extracted core
 
 With PTAT X and the same 232-unit arrays (revision 8b652a0), 30 samples
 read 452.5 nA and 364.7 nA, and 100 samples 437.9 nA and 380.5 nA. With the flat X, 100 samples
-(``make offset100`` on revision 3c24d06) read 413.1 nA and 337.2 nA.
+(``make offset100`` on revision 3c24d06) read 413.1 nA and 337.2 nA, and
+with the fast cascodes (on the circuit of revision 404116b) 406.1 nA and
+340.3 nA. The 30 samples at code 12 read 389.0 nA in the CI of 3c24d06,
+before the fast cascodes.
 
 8 Test mode
 ===========
@@ -443,7 +450,7 @@ not met, and it stays open with its best figure.
      - met
    * - Step f0 less AC-fitted f0
      - -5 to 5 %
-     - -10.10 %
+     - -9.16 %
      - fast_hot
      - not met
    * - R_path read with the bypass closed, ratio
@@ -452,24 +459,27 @@ not met, and it stays open with its best figure.
      - fast_hot
      - met
 
-These figures come from the CI of revision 3c24d06 on the extracted core.
-step_f0 read -9.29 % at tt, -8.71 % at slow_cold and -10.10 % at fast_hot,
+These figures come from the CI of revision 752716a on the extracted core.
+step_f0 read -8.39 % at tt, -7.94 % at slow_cold and -9.16 % at fast_hot,
 which is its true figure, and the locked row records it as out of reach.
-The 232-unit arrays took the fitted pole at tt from 82.3 ns to about
-70 ns, against the roughly 77 ns less that 5 % needs. Earlier attempts
-are in the failure log (notes 24, 37 and 59). The run of the figure below read R_path 2996.8 Ohm, a time to peak of
-1675 ns and an overshoot of 8.6 %.
+At tt the AC fit puts 73.4 ns in its pole and 62.3 ns in its delay, f0 at
+442.5 kHz and Q at 0.815. The fast cascodes, the row's fourth recorded
+attempt, took 15 ns off the delay and about one point off the row at
+every corner; the lag of each stage, with the test path's bypass closed
+and open, is tabled in the failure log (notes 68 and 69, and notes 24, 37
+and 59 for the earlier attempts). The run of the figure below read R_path
+2996.8 Ohm, a time to peak of 1576 ns and an overshoot of 8.2 %.
 
 .. figure:: virbiq_step.png
 
-   Test-mode step at tt, code 12, extracted core, from
-   ``signoff sim signoff/virbiq.toml testmode --corner tt`` on revision
-   adc0d0f (``make plots``), read by the measurement of the testmode bench.
+   Test-mode step at tt, code 12, extracted core, from the testmode run at
+   tt of the clean-clone CI of revision 752716a, read by the measurement
+   of the testmode bench and drawn by plots.figures.
 
 The test logic, virbiq_testctl, is synthesised onto sg13g2_stdcell (12
 cells, 353.8 um2) and simulated in every bench as its kit-cell netlist at
 vddd. Its own checks in the CI of revision 3c24d06 are given in the
-following table. The testbench and the reset test run in Icarus on the RTL
+following table; the CI of revision 752716a read the same five figures. The testbench and the reset test run in Icarus on the RTL
 and on the gate netlist, against a reference model of the divider, the
 asynchronous reset from test_en low or pd high and the two-stage
 synchronised release. The flow takes the RTL through the PDK's stock
@@ -519,7 +529,7 @@ state capacitors. Code 0 removes the tuning current, so the output is not
 specified until a valid code returns. The supply current in power-down is
 not measured by any bench.
 
-The figures of the CI of revision 3c24d06 are given in the following table.
+The figures of the CI of revision 752716a are given in the following table.
 X is held off until it is within 0.04 % of its value at tt, since ready
 waits for it as well as for the state nodes.
 
@@ -534,19 +544,19 @@ waits for it as well as for the state nodes.
      - Source
    * - pd release to both outputs within 2 %, code 4
      - at most 100 us
-     - 28.9 us
+     - 28.6 us
      - slow_cold
      - extracted core
    * - Code 0 to code 12, both outputs within 2 %
      - at most 100 us
-     - 13.3 us
+     - 13.2 us
      - slow_cold
      - extracted core
    * - Worst VCE of every npn13G2, power-up at code 31, code 0 and back
        to code 1, pd pulse at code 1
      - at most 1.5 V
-     - 1.34 V
-     - fast_hot, pd pulse
+     - 1.25 V
+     - tt, pd pulse
      - extracted core
 
 10 Layout
@@ -555,7 +565,7 @@ waits for it as well as for the state nodes.
 The drawn core is INT1 and INT2 with their cap_cmim capacitors and junction
 arrays, drawn by a klayout.db script with common-centroid HBT arrays. Magic
 extracts capacitance only. The figures of the core's own configuration in
-the CI of revision 3c24d06 are given in the following table.
+the CI of revision 752716a are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -566,7 +576,7 @@ the CI of revision 3c24d06 are given in the following table.
      - virbiq_int2
    * - Area
      - 0.290 mm2
-     - 0.195 mm2
+     - 0.197 mm2
    * - LVS
      - match
      - match
@@ -578,9 +588,11 @@ whole filter holds 5,582, and no dummy rows are drawn, since they would
 add 58 emitters an array. The core's own row reads f-3dB at code 12 from
 the bench core_ac, which holds INT1 and INT2 alone, extracted, with PTAT
 sources and kit devices at the blocks' densities standing in for the input
-cell, the DAC, the bias block, QFB and OUT at their ports. In the same CI
-it read 436.0 kHz at slow_cold, 477.7 kHz at tt and 527.9 kHz at fast_hot,
-within 1 % of the whole filter at each corner (384 to 576 kHz).
+cell, the DAC, the bias block, QFB and OUT at their ports. With those
+stand-ins at the new cascode size (``signoff run
+signoff/virbiq_core.toml`` on revision bcf819a; failure log, note 70) it
+read 447.4 kHz at slow_cold, 489.9 kHz at tt and 541.7 kHz at fast_hot,
+within 0.6 % of the whole filter at each corner (384 to 576 kHz).
 
 .. figure:: virbiq_core.png
 

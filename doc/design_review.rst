@@ -732,7 +732,9 @@ the run or row that covers it.
        transient run at tt, in place of gain_dc's nine AC runs (caught at
        -1.22 dB, extracted core, by ``signoff run --only faults`` on
        revision 9123d26 and in the CI of 332f80f). The clean-clone CI of
-       revision 332f80f took 21 minutes (1,284 s), the longest run 397 s.
+       revision 332f80f took 21 minutes (1,284 s), the longest run 397 s,
+       and that of revision 752716a, with the fast cascodes of L3,
+       25 minutes (1,477 s), the longest run 447 s.
      - The README's CI split.
    * - C7
      - virbiq_dac wrote the same fifteen devices out for each of its nine
@@ -765,7 +767,8 @@ the run or row that covers it.
      - Halving the lag outside the loop does not reach 5 %.
      - serious
      - None within the offset row; the row is out of reach with three
-       records in the lock.
+       records in the lock and a fourth, the fast cascodes of L3, in the
+       failure log (note 69).
      - step_f0, listed in signoff/pending.
    * - L3
      - The output cascodes and the second readout's cascodes run in

@@ -1155,3 +1155,20 @@ step_f0 stays in signoff/pending with four recorded attempts (notes 24,
 59 and this one; note 24 holds two). What is left outside the loop is the
 input node and INT1's u level shift (38.6 ns, array capacitance at X and I
 with the source's 2 pF) and the test pad, none of which a cascode sets.
+
+70 Stand-ins left at the old cascode size
+=========================================
+
+The CI of revision 752716a ran with two benches that still stood in for
+the vco cascodes at 2 um/1 um: core_ac's vco replica and output cascodes,
+and the model's unit bench, whose MOS probe gives the model the
+conductance and capacitance at the output and second readout's collector
+nodes. The model then read f-3dB -0.74 % to -0.03 % off the transistors,
+its output lag taken from the slow cascode. Both now hold the 20 um/1 um
+four-finger device. ``signoff sim signoff/virbiq.toml model`` at the three
+corners then read -0.29 % to +0.64 %, worst at fast_hot and code 31
+(revision bcf819a). With the new stand-ins core_ac's operating point at tt
+failed in gmin stepping, in signoff's run and in a copy with vco alone
+set (5 minutes 22 seconds); it now starts from the
+whole filter's settled node voltages at tt and code 12, and a copy of that
+run then read 489.9 kHz.

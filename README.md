@@ -54,10 +54,9 @@ and `flow/` its script through the PDK's OpenROAD flow. The datasheet is
 ## 2 Results
 
 The following table gives the figures of the run `bash .ci/run` in a fresh
-clone of revision 332f80f with an empty HOME (started at 11:12 UTC on 8
-cores, 21 minutes in all, exit 0, 214 tests passed); every figure of the
-spec check read the same as in the CI of revision 3c24d06, whose circuit
-it shares. Each figure is the worst over
+clone of revision 752716a with an empty HOME (started at 13:28 UTC on 8
+cores, 25 minutes in all, exit 0, 214 tests passed), the first with the
+fast cascodes (failure log, note 69). Each figure is the worst over
 the corners that its row names. Every bench simulates the whole filter with
 INT1 and INT2 extracted from their drawn layout (capacitance only) and
 every other block as schematic, with junction areas and estimated wire
@@ -73,25 +72,25 @@ the core's SIGNOFF PASS.
 |---|---|---|---|---|---|
 | Full-scale 20 kHz gain, typical (function_typ) | -1 to 1 dB | -0.19 dB | tt | extracted core | met |
 | Full-scale 20 kHz gain (function) | -1 to 1 dB | -0.26 dB | slow_cold | extracted core | met |
-| f-3dB at code 12 (f3db_c12) | 384 to 576 kHz | 533.1 kHz (434.2 at slow_cold, 479.4 at tt) | fast_hot | extracted core | met |
-| f-3dB code 31 over code 4 (tuning_ratio) | at least 6.5 | 7.33 | fast_hot | extracted core | met |
-| DC gain, codes 4, 12, 31 (gain_dc) | -1 to 1 dB | -0.67 dB | slow_cold, code 4 | extracted core | met |
-| DC gain at code 1 (gain_dc_code1, the project's own row) | -1 to 1 dB | -2.47 dB (-1.82 at tt, -1.25 at fast_hot) | slow_cold | extracted core | missed, pending, four attempts |
-| Passband peaking, codes 4, 12, 31 (peaking) | at most 1 dB | 0.51 dB | fast_hot, code 31 | extracted core | met |
-| Input-referred noise, code 12 (noise) | at most 10 nA | 7.81 nA | fast_hot | extracted core | met |
-| Offset, 3 sigma of 30 samples (offset) | -500 to 500 nA | 389.0 nA | tt | extracted core | met |
-| Offset at code 1 (offset_code1) | -500 to 500 nA | 306.7 nA | tt | extracted core | met |
+| f-3dB at code 12 (f3db_c12) | 384 to 576 kHz | 544.6 kHz (445.7 at slow_cold, 490.7 at tt) | fast_hot | extracted core | met |
+| f-3dB code 31 over code 4 (tuning_ratio) | at least 6.5 | 7.28 | fast_hot | extracted core | met |
+| DC gain, codes 4, 12, 31 (gain_dc) | -1 to 1 dB | -0.66 dB | slow_cold, code 4 | extracted core | met |
+| DC gain at code 1 (gain_dc_code1, the project's own row) | -1 to 1 dB | -2.45 dB (-1.80 at tt, -1.21 at fast_hot) | slow_cold | extracted core | missed, pending, four attempts |
+| Passband peaking, codes 4, 12, 31 (peaking) | at most 1 dB | 0.34 dB | fast_hot, code 31 | extracted core | met |
+| Input-referred noise, code 12 (noise) | at most 10 nA | 7.85 nA | fast_hot | extracted core | met |
+| Offset, 3 sigma of 30 samples (offset) | -500 to 500 nA | 339.4 nA | tt | extracted core | met |
+| Offset at code 1 (offset_code1) | -500 to 500 nA | 309.3 nA | tt | extracted core | met |
 | Supply current, code 31, 3.3 V (supply) | at most 250 uA | 196.1 uA | tt | extracted core | met |
-| THD, 8 uA peak, 20 kHz (thd, stretch) | at most -50 dBc | -56.5 dBc | tt | extracted core | met |
+| THD, 8 uA peak, 20 kHz (thd, stretch) | at most -50 dBc | -56.6 dBc | tt | extracted core | met |
 | Step gain less AC DC gain (step_gain) | -0.5 to 0.5 dB | -0.25 dB | slow_cold | extracted core | met |
-| Step f0 less AC-fitted f0 (step_f0) | -5 to 5 % | -10.10 % (-9.29 % at tt, -8.71 % at slow_cold) | fast_hot | extracted core | missed, pending, out of reach |
-| Ringing 10 to 20 us after a step, code 31 (stability) | at most 40 nA | 0.004 nA | tt | extracted core | met |
-| pd release to 2 %, code 4 (startup) | at most 100 us | 28.9 us | slow_cold | extracted core | met |
+| Step f0 less AC-fitted f0 (step_f0) | -5 to 5 % | -9.16 % (-8.39 % at tt, -7.94 % at slow_cold) | fast_hot | extracted core | missed, pending, out of reach, four attempts |
+| Ringing 10 to 20 us after a step, code 31 (stability) | at most 40 nA | 0.003 nA | tt | extracted core | met |
+| pd release to 2 %, code 4 (startup) | at most 100 us | 28.6 us | slow_cold | extracted core | met |
 | R_path read with the bypass closed, ratio (cal_bypass_closed) | at most 0.8 | 0.54 | fast_hot | extracted core | met |
 | Noise added by the output sensing (sense_noise) | at most 0.5 nA | 0.016 nA | fast_hot | no circuit (sensing only) | met |
-| Worst VCE of every npn13G2, power-up at code 31, code 0 and back to 1, pd at code 1 (vce_max) | at most 1.5 V | 1.34 V (1.33 at tt, 1.32 at slow_cold) | fast_hot, pd pulse (part 2) | extracted core | met |
-| Code 0 to code 12 recovery (recovery_code0) | at most 100 us | 13.3 us | slow_cold | extracted core | met |
-| Model f-3dB less transistor f-3dB, codes 4, 12, 31 (model_f3db) | -3 to 3 % | +1.07 % (-0.27 to +0.51 % at tt) | fast_hot, code 31 | model against extracted core | met |
+| Worst VCE of every npn13G2, power-up at code 31, code 0 and back to 1, pd at code 1 (vce_max) | at most 1.5 V | 1.25 V (1.24 at fast_hot, 1.25 at slow_cold) | tt, pd pulse (part 2) | extracted core | met |
+| Code 0 to code 12 recovery (recovery_code0) | at most 100 us | 13.2 us | slow_cold | extracted core | met |
+| Model f-3dB less transistor f-3dB, codes 4, 12, 31 (model_f3db) | -3 to 3 % | +0.64 % (-0.18 to +0.03 % at tt) | fast_hot, code 31 | model against extracted core | met |
 | Logic testbench failures, RTL and gates (logic_bench) | at most 0 | 0 | no corner | RTL and gate netlist in Icarus | met |
 | Unknown outputs after reset (logic_reset) | at most 0 | 0 | no corner | RTL and gate netlist in Icarus | met |
 | Routing violations of the test logic (flow_route) | at most 0 | 0 | slow and fast | routed test logic, OpenROAD | met |
@@ -101,14 +100,19 @@ the core's SIGNOFF PASS.
 The integrators' junction arrays hold 232 units each (3,968 npn13G2
 emitters in the drawn core, 5,582 in the whole filter), and X, the
 class-A bias, is flat with temperature: a PTAT part from iref plus VBE over
-200 kOhm of rppd, 5.44 uA at tt and 5.14 uA at slow_cold in the filter
-(failure log, notes 65 and 66; review log, section 12).
+200 kOhm of rppd, 5.44 uA at tt in the filter and 5.078 uA at its least
+corner at -20 C (`make xbias`; datasheet, section 4; failure log, notes 65
+and 66; review log, section 12). The four cascodes at vco, which hold the
+output arrays' and the second readout's collectors, run in weak inversion
+at W/L 20 um/1 um (failure log, note 69).
 
 The testmode bench reads the step's edge from the raw time points of its
 run against an AC fit of a biquad, one real pole and a delay
-(measure.lagfit). step_f0 at about -10 % is the row's true figure; the
-locked row records it as out of reach with three attempts, and the cut of
-the arrays to 232 units moved it from -9.57 % to -9.29 % at tt. The locked
+(measure.lagfit). step_f0 at about -9 % is the row's true figure; the
+locked row records it as out of reach with three attempts, the cut of the
+arrays to 232 units moved it from -9.57 % to -9.29 % at tt, and the fast
+cascodes, its fourth recorded attempt, to -8.39 % (failure log, notes 68
+and 69, with the lag of each stage). The locked
 row names its three records as prose, where signoff reads each as the
 path of a record file, so signoff reports the row as an error that the
 pending list carries (signoff/pending). The DC gain at code 1 misses the
@@ -119,8 +123,13 @@ doublet in the passband that made the testmode reading refuse its AC fit
 in the CI of revision 1d83188, so it was taken out (failure log, notes 60
 and 62 to 64, 67).
 
-The model reads f-3dB within -0.27 % to +1.07 % of the transistors at
-codes 4, 12 and 31 at every corner. The sweep of every code at every
+The model and core rows of the table, and the core's row below, come from
+runs after that CI, once the model's unit bench and core_ac stood in for
+the vco cascodes at their new size (failure log, note 70): `signoff sim
+signoff/virbiq.toml model` at the three corners and `signoff run
+signoff/virbiq_core.toml` on revision bcf819a. The model reads f-3dB within -0.29 % to +0.64 % of the transistors
+at codes 4, 12 and 31 at every corner (-0.74 % to -0.03 % in the CI of
+752716a, with the stand-ins at the old size). The sweep of every code at every
 corner, `make model-sweep`, is recorded in `doc/model_sweep.md` from runs
 of revision 8d02e6c, before the 232-unit arrays and the flat X, and was
 not run again in this revision.
@@ -130,47 +139,61 @@ tt on the extracted core with PTAT X and the 232-unit arrays (revision
 8b652a0, `signoff sim ... offset --corner tt --samples 100`): 437.9 nA at
 code 12 and 380.5 nA at code 1, against 452.5 and 364.7 nA from its own
 30 samples. With the flat X, `make offset100` on revision 3c24d06 (200 runs, 6 minutes 41
-seconds on 8 cores) read 413.1 nA at code 12 and 337.2 nA at code 1,
-against 389.0 nA and 306.7 nA from the 30 samples of CI.
+seconds on 8 cores) read 413.1 nA at code 12 and 337.2 nA at code 1.
+With the fast cascodes, `make offset100` on the circuit of revision
+404116b read 406.1 nA at code 12 and 340.3 nA at code 1, against 339.4 nA
+and 309.3 nA from the 30 samples of the CI of 752716a. Those 30 samples
+at code 12 read 339.4 nA against 389.0 nA on revision f32bba8, each within
+about 75 nA of its draw there (the first eight compared), while the 100
+samples moved by 2 %; what moves each sample with the new cascodes was
+not traced.
 
-Three planted faults were caught in the CI of revision 332f80f. The output-array fault
+Three planted faults were caught in the CI of revision 752716a. The output-array fault
 moved the full-scale passband gain at tt (function_typ, one transient run)
-to -1.22 dB (extracted core), the QFB mirror fault (I_LQ about 15 % low, which
+to -1.21 dB (extracted core), the QFB mirror fault (I_LQ about 15 % low, which
 raises k, a parameter that the model takes from its tuning bench) moved
-f3db_c12 below 384 kHz, and the logic fault (the divider released from the
+f3db_c12 to 361.9 kHz at slow_cold, and the logic fault (the divider released from the
 first synchroniser stage) failed logic_bench. The fourth, in the layout, is
 in the core's configuration.
 
 The drawn core has its own configuration, `signoff/virbiq_core.toml`. In
 the same run it ended SIGNOFF PASS: DRC clean with 3,968 emitters under
 the kit's 4,000 (npn13G2.bR), LVS matched on both cells (0.290 and
-0.195 mm2), the planted layout fault caught, and its row f3db_c12 on the
-bench core_ac met at every corner (436.0, 477.7 and 527.9 kHz at
-slow_cold, tt and fast_hot, within 1 % of the whole filter). Dummy rows are not drawn (core_dummies
+0.197 mm2), the planted layout fault caught, and its row f3db_c12 on the
+bench core_ac met at every corner. With core_ac's stand-ins at the new
+cascode size, `signoff run signoff/virbiq_core.toml` on revision bcf819a
+read 447.4, 489.9 and 541.7 kHz at slow_cold, tt and fast_hot, within
+0.6 % of the whole filter (445.3, 487.6 and 538.9 kHz in the CI of
+752716a, with the old stand-ins). Dummy rows are not drawn (core_dummies
 in `signoff/pending`).
 
-CI took 21 minutes (1,284 s) on 8 cores, within the 30 minutes aimed at. The
-following table gives the split of that run (revision 332f80f), read from
-the time stamps of its run folders.
+CI took 25 minutes (1,477 s) on 8 cores, within the 30 minutes aimed at;
+the CI of revision 332f80f, before the fast cascodes, took 21 minutes
+(1,284 s). The following table gives the split of the run of revision
+752716a, read from the time stamps of its run folders.
 
 | Part | Wall time | Notes |
 |---|---|---|
-| Build, tests and `make pex` | 145 s | the two integrators extracted and matched side by side, the project tests beside them |
-| Match of the given extracted netlists | 153 s | signoff, INT1 then INT2, before the first bench run |
-| Bench runs | 756 s | 6,006 s of runs, 7.9 at a time on average |
-| Planted faults | 230 s | each fault matches the extracted netlists again, on 2 cores a fault, then runs its row: one transient run at tt, three AC runs, one logic run |
+| Build, tests and `make pex` | 171 s | the two integrators extracted and matched side by side, the project tests beside them |
+| Match of the given extracted netlists | 183 s | signoff, INT1 then INT2, before the first bench run |
+| Bench runs | 902 s | 7,172 s of runs, 8.0 at a time on average |
+| Planted faults | 219 s | each fault matches the extracted netlists again, on 2 cores a fault, then runs its row: one transient run at tt, three AC runs, one logic run |
 
-The core's configuration ran beside the whole filter's and ended after
-352 s. The bench runs, read as the wall time of each run, were: vce
-1,497 s (6 runs, at most 339 s), testmode 1,163 s (at most 397 s),
-startup 631 s (at most 237 s), offset 558 s (60 runs, at most 12 s),
-model 395 s (9 runs), recovery 373 s, ac 316 s (12 runs), tran 282 s,
-noise 208 s, ratio 177 s, step 142 s, calwrong 131 s, supply 75 s, flow
-57 s, and sense and the logic bench under 1 s each. The longest run was
-testmode at tt, 397 s, under the 10 minutes a run. The budget of the bench
-runs is the figure of each bench above, which the next change must keep
-within the 30 minutes. The vce row, which took 6,388 s of CPU in 27 runs
-on revision 605f3fb, takes 1,497 s in 6 runs, under the
+The core's configuration ran beside the whole filter's and ended 247 s
+after the extraction. The bench runs, read as the wall time of each run,
+were: vce 1,812 s (6 runs, at most 418 s), testmode 1,328 s (at most
+447 s), startup 737 s (at most 282 s), offset 702 s (60 runs, at most
+19 s), model 469 s (9 runs), recovery 442 s, ac 406 s (12 runs), tran
+344 s, noise 225 s, ratio 222 s, step 181 s, calwrong 149 s, supply 82 s,
+flow 72 s, and sense and the logic bench under 1 s each. The longest run
+was testmode at fast_hot, 447 s, under the 10 minutes a run. Against the
+CI of 332f80f every bench took 15 to 30 % longer, the offset runs, one
+operating point and a short transient each, by as much as the long
+transients. The cause was not traced: neither the new cascodes' part in
+the Newton iterations nor the machine's load beside CI was recorded. The budget of the bench runs is the
+figure of each bench above, which the next change must keep within the 30
+minutes. The vce row, which took 6,388 s of CPU in 27 runs on revision
+605f3fb, takes 1,812 s in 6 runs, under the
 third (2,129 s) that the CI-time change aimed at; most of its time points
 sit at five supply, code and pd edges and not in its quiet time (failure
 log, note 61), so a further cut needs fewer edges, not coarser steps.
@@ -215,10 +238,18 @@ crossings outside CI, and the vce_max row alone:
     make crossings
     make vce
 
-Run both offset rows at tt with 100 mismatch samples each (about 16
-minutes on 8 cores):
+Run both offset rows at tt with 100 mismatch samples each (8 minutes 28
+seconds on 8 cores on the circuit of revision 404116b):
 
     make offset100
+
+Read the lag of each stage on the signal path at tt and code 12, with the
+test path's bypass closed and open (failure log, note 68), and X, the
+class-A bias, over the resistor and HBT corners at -20, 27 and 85 C
+(datasheet, section 4), both outside CI:
+
+    make nodephase
+    make xbias
 
 Write the settled node voltages from which the transient benches start
 Newton (tt and slow_cold, codes 1, 4, 12 and 31) into

@@ -123,13 +123,14 @@ doublet in the passband that made the testmode reading refuse its AC fit
 in the CI of revision 1d83188, so it was taken out (failure log, notes 60
 and 62 to 64, 67).
 
-The model and core rows of the table, and the core's row below, come from
-runs after that CI, once the model's unit bench and core_ac stood in for
-the vco cascodes at their new size (failure log, note 70): `signoff sim
+The model row of the table and the core's row below come from runs after
+that CI, once the model's unit bench and core_ac stood in for the vco
+cascodes at their new size (failure log, note 70): `signoff sim
 signoff/virbiq.toml model` at the three corners and `signoff run
-signoff/virbiq_core.toml` on revision bcf819a. The model reads f-3dB within -0.29 % to +0.64 % of the transistors
-at codes 4, 12 and 31 at every corner (-0.74 % to -0.03 % in the CI of
-752716a, with the stand-ins at the old size). The sweep of every code at every
+signoff/virbiq_core.toml` on revision bcf819a. The model reads f-3dB
+within -0.29 % to +0.64 % of the transistors at codes 4, 12 and 31 at
+every corner (-0.74 % to -0.03 % in the CI of 752716a, with the stand-ins
+at the old size). The sweep of every code at every
 corner, `make model-sweep`, is recorded in `doc/model_sweep.md` from runs
 of revision 8d02e6c, before the 232-unit arrays and the flat X, and was
 not run again in this revision.

@@ -132,10 +132,8 @@ class Core:
         self.place(device, x, y)
         finger = microns(width) / fingers
         length = microns(length)
-        step = length + 0.38
-        strips = [x + 0.15 + k * step for k in range(fingers + 1)]
-        gate_x = x + 0.34 + length / 2
         if fingers == 1:
+            gate_x = x + 0.34 + length / 2
             self.box("GatPoly", x + 0.34, y - 0.9, x + 0.34 + length, y - 0.18)
             self.stack("GatPoly", "Metal1", gate_x, y - 0.7)
             self.box("Metal1", gate_x - 0.3, y - 0.8, gate_x + 0.3, y - 0.6)
@@ -143,20 +141,8 @@ class Core:
             self.box("Metal2", gate_x - 0.4, y - 0.8, gate_x + 0.4, y - 0.6)
             self.bus(gate, gate_x, y - 0.9)
         else:
-            # gates joined below the device, as in pmos
-            for k in range(fingers):
-                gate_left = x + 0.34 + k * step
-                self.box("GatPoly", gate_left, y - 1.2, gate_left + length, y - 0.18)
-                self.stack("GatPoly", "Metal1", gate_left + length / 2, y - 1.0)
-            self.box("Metal1", gate_x - 0.3, y - 1.1, x + 0.34 + (fingers - 1) * step + length / 2 + 0.3, y - 0.9)
-            self.stack("Metal1", "Metal3", gate_x, y - 1.0)
-            self.box("Metal2", gate_x - 0.4, y - 1.1, gate_x + 0.4, y - 0.9)
-            self.bus(gate, gate_x, y - 1.2)
-        for k, strip in enumerate(strips):
-            net = source if k % 2 == 0 else drain
-            self.stack("Metal1", "Metal3", strip, y + finger / 2)
-            self.box("Metal2", strip - 0.145, y + finger / 2 - 0.4, strip + 0.145, y + finger / 2 + 0.4)
-            self.bus(net, strip, y + finger / 2 - 0.2)
+            self.joined_gates(x, y, gate, length, fingers)
+        strips = self.strips(x, y, drain, source, finger, length, fingers)
         self.ptap(x - 3.0, y)
         return strips[-1] + 0.5
 
@@ -167,28 +153,38 @@ class Core:
         self.box("Metal2", x + 0.1, y + 0.4, x + 0.9, y + 0.6)
         self.bus("vss", x + 0.5, y + 0.3)
 
-    def pmos(self, x, y, drain, gate, source):
-        device = self.pcell("pmosHV", {"w": MIRROR_W, "l": MIRROR_L, "ng": str(MIRROR_NG)})
-        self.place(device, x, y)
-        finger = microns(MIRROR_W) / MIRROR_NG
-        length = microns(MIRROR_L)
+    def joined_gates(self, x, y, gate, length, fingers):
+        """Gate fingers joined by Metal1 below the device, one bus to gate."""
         step = length + 0.38
-        strips = [x + 0.15 + k * step for k in range(MIRROR_NG + 1)]
-        for k in range(MIRROR_NG):
+        for k in range(fingers):
             gate_left = x + 0.34 + k * step
             self.box("GatPoly", gate_left, y - 1.2, gate_left + length, y - 0.18)
             self.stack("GatPoly", "Metal1", gate_left + length / 2, y - 1.0)
         self.box("Metal1", x + 0.34 + length / 2 - 0.3, y - 1.1,
-                 x + 0.34 + (MIRROR_NG - 1) * step + length / 2 + 0.3, y - 0.9)
+                 x + 0.34 + (fingers - 1) * step + length / 2 + 0.3, y - 0.9)
         gate_x = x + 0.34 + length / 2
         self.stack("Metal1", "Metal3", gate_x, y - 1.0)
         self.box("Metal2", gate_x - 0.4, y - 1.1, gate_x + 0.4, y - 0.9)
         self.bus(gate, gate_x, y - 1.2)
+
+    def strips(self, x, y, drain, source, finger, length, fingers):
+        """Source and drain strips in turn, each with its bus; returns their x."""
+        step = length + 0.38
+        strips = [x + 0.15 + k * step for k in range(fingers + 1)]
         for k, strip in enumerate(strips):
             net = source if k % 2 == 0 else drain
             self.stack("Metal1", "Metal3", strip, y + finger / 2)
             self.box("Metal2", strip - 0.145, y + finger / 2 - 0.4, strip + 0.145, y + finger / 2 + 0.4)
             self.bus(net, strip, y + finger / 2 - 0.2)
+        return strips
+
+    def pmos(self, x, y, drain, gate, source):
+        device = self.pcell("pmosHV", {"w": MIRROR_W, "l": MIRROR_L, "ng": str(MIRROR_NG)})
+        self.place(device, x, y)
+        finger = microns(MIRROR_W) / MIRROR_NG
+        length = microns(MIRROR_L)
+        self.joined_gates(x, y, gate, length, MIRROR_NG)
+        strips = self.strips(x, y, drain, source, finger, length, MIRROR_NG)
 
         # well tie beside the last strip
         tie_x = strips[-1] + 1.4

@@ -16,7 +16,7 @@ xrdrp_5  crp   xp    vss   vss   virbiq_q32
 xrdrp_6  crp   xp    vss   vss   virbiq_q32
 xrdrp_7  crp   xp    vss   vss   virbiq_q32
 xrdrp_8  crp   xp    vss   vss   virbiq_q8
-xmcrp    fcp   vco   crp   vss   sg13_hv_nmos  w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u   $ readout cascode, weak inversion at 6 uA: crp's pole near 7 ns, not 14
+xmcrp    fcp   vco   crp   vss   sg13_hv_nmos  w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u   $ readout cascode in weak inversion at 6 uA: crp lags 9.5 ns at tt, 19.2 ns at 2 um
 xmfdp    fcp   fcp   vdd   vdd   sg13_hv_pmos  w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ small gate keeps the replica pole far above f0
 xmfmp    xrp   fcp   vdd   vdd   sg13_hv_pmos  w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ an error here only moves the level of x
 xrepp_1  xrp   xrp   vss   vss   virbiq_q32   $ 232 units at the readout's density, so xr sits at the level of x
@@ -50,7 +50,7 @@ xrdrn_5  crn   xn    vss   vss   virbiq_q32
 xrdrn_6  crn   xn    vss   vss   virbiq_q32
 xrdrn_7  crn   xn    vss   vss   virbiq_q32
 xrdrn_8  crn   xn    vss   vss   virbiq_q8
-xmcrn    fcn   vco   crn   vss   sg13_hv_nmos  w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u   $ readout cascode, weak inversion at 6 uA: crp's pole near 7 ns, not 14
+xmcrn    fcn   vco   crn   vss   sg13_hv_nmos  w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u   $ readout cascode in weak inversion at 6 uA: crp lags 9.5 ns at tt, 19.2 ns at 2 um
 xmfdn    fcn   fcn   vdd   vdd   sg13_hv_pmos  w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ small gate keeps the replica pole far above f0
 xmfmn    xrn   fcn   vdd   vdd   sg13_hv_pmos  w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ an error here only moves the level of x
 xrepn_1  xrn   xrn   vss   vss   virbiq_q32   $ 232 units at the readout's density, so xr sits at the level of x

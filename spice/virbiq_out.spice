@@ -26,8 +26,8 @@ xon_6    con   yn    vss   vss   virbiq_q32
 xon_7    con   yn    vss   vss   virbiq_q32
 xon_8    con   yn    vss   vss   virbiq_q32
 xon_9    con   yn    vss   vss   virbiq_q32
-xmcop   tp    vco   cop   vss   sg13_hv_nmos  w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u   $ output cascode in weak inversion: cop's pole near 7 ns, not 14
-xmcon   tn    vco   con   vss   sg13_hv_nmos  w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u   $ output cascode in weak inversion: cop's pole near 7 ns, not 14
+xmcop   tp    vco   cop   vss   sg13_hv_nmos  w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u   $ output cascode in weak inversion: cop lags 9.8 ns at tt, 18.1 ns at 2 um
+xmcon   tn    vco   con   vss   sg13_hv_nmos  w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u   $ output cascode in weak inversion: cop lags 9.8 ns at tt, 18.1 ns at 2 um
 
 * test resistors
 xrtp   outp  tp    vss   rppd  w=1u l=7.5u b=0     $ 2 kOhm, pad pole with 1 kOhm and 5 pF at 10.6 MHz
